@@ -1,0 +1,27 @@
+# Hemla LNA
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sizing typ sweep-temp check test signoff clean
+
+sizing:
+	$(PYTHON) -m hemla.sizing
+
+typ:
+	$(PYTHON) -m hemla.typ --corner tt
+
+sweep-temp:
+	$(PYTHON) -m hemla.sweep --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+Hemla S-parameters and stability
+.include $ROOT/cells/lna.sp
+.include $ROOT/models/pad.sp
+.param vdd=1.2
+
+* Supply through the bond wire
+Vsupply supply 0 {vdd}
+Lbond supply bond 1n
+Rbond bond vdd 0.5
+
+* Pads and amplifier
+Xpadin rfin vdd 0 pad
+Xpadout rfout vdd 0 pad
+Xdut rfin rfout vdd 0 lna
+
+* 50 ohm ports
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Sweep the band in 5 MHz steps
+sp lin 41 5.15G 5.35G 0
+wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* Sweep 0.1 to 20 GHz in steps under 1 %, fine enough for the bond-wire resonance
+sp dec 240 0.1G 20G 0
+wrdata sp_wide.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc

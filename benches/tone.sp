@@ -1,0 +1,27 @@
+Hemla 5.25 GHz tone through the whole amplifier
+.include $ROOT/cells/lna.sp
+.include $ROOT/models/pad.sp
+.param vdd=1.2
+
+* Supply through the bond wire
+Vsupply supply 0 {vdd}
+Lbond supply bond 1n
+Rbond bond vdd 0.5
+
+* Pads and amplifier
+Xpadin rfin vdd 0 pad
+Xpadout out vdd 0 pad
+Xdut rfin out vdd 0 lna
+
+* -40 dBm available from 50 ohm: 6.325 mV peak EMF
+Vsource src 0 dc 0 sin(0 6.325m 5.25G)
+Rsource src rfin 50
+Rload out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save src out
+tran 2p 20n 0 4p
+wrdata tone.txt v(src) v(out)
+.endc

@@ -1,0 +1,23 @@
+* Hemla LNA top level
+.include lna_core.sp
+.include cascode.sp
+.include bias_mirror.sp
+.include cgm_ref.sp
+.include out_match.sp
+.include ../models/coil.sp
+
+* Coil values from make sizing (Lg, Ls) and the output match (Ld)
+.param lgate=2.5n lsource=0.4n ldrain=2n
+
+.subckt lna rfin rfout vdd vss
+
+* Blocks
+Xcore rfin lg_in gate source drain ibias vdd vss lna_core
+Xref ibias vdd vss cgm_ref
+Xout drain rfout vss out_match
+
+* Coils
+XLg lg_in gate vss coil l={lgate}
+XLs source vss vss coil l={lsource}
+XLd vdd drain vss coil l={ldrain}
+.ends lna

@@ -1,0 +1,75 @@
+"""Run ngspice decks at the project's corners, outside sign-off."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "hemla.limits.toml"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|no such vector|Too (few|many) parameters|Undefined parameter", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The corners of the locked limits, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, MODELS).is_dir():
+        raise SimulationError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root)
+
+
+def header(corner, temp=None, vdd=None):
+    """Model sections, temperature and supply of one corner."""
+    root = pdk_root() / MODELS
+    process = corner["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{corner.get('res', 'typ')}",
+                "CAP": f"cap_{corner.get('cap', 'typ')}", "HBT": f"hbt_{corner.get('hbt', 'typ')}",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {root}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {root}/sg13g2_bondpad.lib", ".option reltol=1e-4 method=gear",
+              f".temp {corner['temp'] if temp is None else temp}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted((pdk_root() / OSDI).glob("*.osdi"))]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def body_of(deck):
+    """A bench deck without its title, with $ROOT filled in."""
+    text = Path(deck).read_text().replace("$ROOT", str(ROOT))
+    return text.split("\n", 1)[1]
+
+
+def run(folder, title, body, corner, temp=None, vdd=None, params=()):
+    """Write and run one deck in folder; return the log text, or raise on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    # Put the corner's parameters last, since the last .param wins over a deck's defaults
+    supply = corner["vdd"] if vdd is None else vdd
+    extra = "".join(f".param {name}={value}\n" for name, value in (("vdd", supply), *params))
+    deck = folder / "run.sp"
+    deck.write_text(f"* {title}\n{header(corner, temp, vdd)}{body}\n{extra}.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode or found:
+        raise SimulationError(f"ngspice failed in {folder}: " + (found[0] if found else f"exit {done.returncode}"))
+    return log
