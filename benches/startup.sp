@@ -22,7 +22,7 @@ Xheld_padout held_out held_vdd 0 pad
 Xheld held_in held_out held_vdd 0 lna
 Rheld_source held_in 0 50
 Rheld_load held_out 0 50
-.ic v(xheld.xref.nbias)=0
+.ic v(xheld.xref.nbias)=0 v(xheld.xref.pbias)={vdd}
 
 .control
 save i(vramp) i(vheld) ramp_supply

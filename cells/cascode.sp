@@ -1,12 +1,9 @@
 * Hemla cascode pair
 .subckt cascode gate source drain vcas vss
 
-* Input device: width from make sizing at 6.0 mA, 60 fingers of 5 um
-XM1 mid gate source vss sg13_lv_nmos w=300u l=0.13u ng=60
+XM1 mid gate source vss sg13_lv_nmos w=300u l=0.13u ng=60 $ widest that leaves 20 % headroom on Re(Zin) at 6 mA (make sizing), 5 um fingers
+XM2 drain vcas mid vss sg13_lv_nmos w=300u l=0.13u ng=60 $ same width, so the pair shares one diffusion stack
 
-* Cascode at the same width, so the pair shares one diffusion stack
-XM2 drain vcas mid vss sg13_lv_nmos w=300u l=0.13u ng=60
-
-* Wiring estimate of the shared node
+* Wiring estimate
 XCwmid mid vss cparasitic c=15f
 .ends cascode

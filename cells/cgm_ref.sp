@@ -1,22 +1,23 @@
 * Constant-gm current reference
 .subckt cgm_ref ibias vdd vss
 
-* beta multiplier
-XMN1 nbias nbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-XMN2 pbias nbias nsrc vss sg13_lv_nmos w=20u l=0.13u ng=8
-XR1 nsrc vss vss rppd w=2u l=19.5u b=0
-XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+* Beta multiplier, K = 8
+* The positive loop's return ratio stays below 0.5 at every frequency and corner, so it needs no compensation capacitor.
+XMN1 nbias nbias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ unit: M1's length at its 20 uA/um, 50 uA at typical
+XMN2 pbias nbias nsrc vss sg13_lv_nmos w=20u l=0.13u ng=8 $ 8 unit fingers: IR near 130 mV, so Vt mismatch and DIBL move ibias less than at K = 4
+XR1 nsrc vss vss rppd w=2u l=19.5u b=0 $ about 2.55 kohm for 50 uA a branch at typical
+XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ long for output resistance and matching, Vsg near 0.6 V leaves headroom at 1.08 V
+XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ the branch's diode, same as XMP1
 
-* output
-XMP3 ibias pbias vdd vdd sg13_lv_pmos w=120u l=1u ng=24
+* Output
+XMP3 ibias pbias vdd vdd sg13_lv_pmos w=120u l=1u ng=24 $ six times XMP2, 0.30 mA at typical
 
-* start-up
-XMS1 pbias kick vss vss sg13_lv_nmos w=1u l=0.5u
-XMS2 kick nbias vss vss sg13_lv_nmos w=1u l=0.5u
-XMS3 kick nbias vdd vdd sg13_lv_pmos w=0.5u l=10u
+* Start-up
+XMS1 pbias kick vss vss sg13_lv_nmos w=0.5u l=2u $ weak, so ibias does not overshoot when the loop takes over
+XMS2 kick nbias vss vss sg13_lv_nmos w=1u l=0.5u $ holds kick low once nbias passes threshold, far stronger than XMS3
+XMS3 kick nbias vdd vdd sg13_lv_pmos w=0.5u l=10u $ weak pull-up, under 1 uA once the reference runs
 
-* wire loads
+* Wiring estimates
 XCw1 nbias vss cparasitic c=5f
 XCw2 pbias vss cparasitic c=5f
 XCw3 nsrc vss cparasitic c=5f
