@@ -3,13 +3,16 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sizing typ sweep-temp check test signoff clean
+.PHONY: sizing typ corners sweep-temp check test signoff clean
 
 sizing:
 	$(PYTHON) -m hemla.sizing
 
 typ:
 	$(PYTHON) -m hemla.typ --corner tt
+
+corners:
+	@for corner in ss_hot ss_cold ff_hot ff_cold; do $(PYTHON) -m hemla.typ --corner $$corner || exit 1; done
 
 sweep-temp:
 	$(PYTHON) -m hemla.sweep --corner tt

@@ -27,3 +27,8 @@ and the date. All of them simulate the schematic, with wire-load estimates.
    * - ``oppoint_ss_hot.txt``, ``oppoint_ss_cold.txt``, ``oppoint_ff_1v08_105c.txt``
      - ``python3 -m hemla.oppoint --corner CORNER [--vdd 1.08]``
      - Id, Vgs, Vds and Vdsat of every transistor
+   * - ``startup_fault_ss_cold.txt``
+     - ``signoff sim ... startup --corner ss_cold`` on a copy with
+       ``tests/faults/startup_dead.patch``
+     - The ramp starts the faulty reference through junction currents, the
+       release from the zero-current state stays at 4.3 uA

@@ -59,6 +59,7 @@ make check    # the tests of hemla/, then signoff on each configuration in signo
 |---|---|
 | `make sizing` | Sweeps M1's width at the fixed 6.0 mA core current, fits Fmin, Rn and Zopt through the lossy Lg from .noise at seven source impedances, and prints the width. Then it solves Ls and Lg for Zin = 50 ohm in the whole amplifier. |
 | `make typ` | Runs the sp, noise and startup testbenches at tt and prints their figures. |
+| `make corners` | The same at ss_hot, ss_cold, ff_hot and ff_cold, with Rollett K and \|Delta\| and the start-up. |
 | `make sweep-temp` | NF and S21 in 5 C steps from -40 to 105 C at tt. |
 | `make test` | pytest on `tests/`. |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/`. |
