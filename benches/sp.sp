@@ -25,7 +25,7 @@ set wr_vecnames
 sp lin 41 5.15G 5.35G 0
 wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
 
-* Sweep 0.1 to 20 GHz in steps under 1 %, fine enough for the bond-wire resonance
-sp dec 240 0.1G 20G 0
+* Sweep 0.1 to 20 GHz in steps under 1 %, fine enough for the bond-wire resonance; the stop lets the last point pass 20 GHz
+sp dec 240 0.1G 20.2G 0
 wrdata sp_wide.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc

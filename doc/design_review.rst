@@ -59,7 +59,7 @@ on 2026-12-24 with every block on its schematic.
        undamped. K and Delta are taken on steps of at most 1 % (240 points a
        decade, checked by ``hemla.sparams.check_steps``).
      - The rollett_k and rollett_delta rows at every corner: K at least 2.09
-       (ff_hot), \|Delta\| at most 0.9968. Met on the schematic.
+       (ff_hot), \|Delta\| at most 0.9971. Met on the schematic.
    * - DR6
      - A slow ramp starts the reference through junction currents, so a dead
        start-up passes.
@@ -75,7 +75,7 @@ on 2026-12-24 with every block on its schematic.
      - Q = 10 at every temperature, a cascoded replica, and a reference whose
        unit device is M1 at its length and current density.
      - The s21_drift row: 0.39 dB worst (ff_hot). ``make sweep-temp``
-       (``doc/runs/sweep_temp_tt.txt``): S21 from 13.46 to 13.15 dB.
+       (``doc/runs/sweep_temp_tt.txt``): S21 from 13.46 to 13.16 dB.
    * - DR8
      - Constant gm makes Vov largest when hot, so M1 can leave saturation at
        ss_hot.

@@ -21,7 +21,7 @@ Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-2
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
 | S21 across the band | at least 9 dB | 13.39 dB | 12.31 dB | ss_hot |
-| NF at 5.25 GHz, 290 K source | at most 4.0 dB | 1.68 dB | 2.22 dB | ss_hot |
+| NF at 5.25 GHz, 290 K source | at most 4.0 dB | 1.68 dB | 2.21 dB | ss_hot |
 | S11 across the band | at most -10 dB | -29.8 dB | -24.0 dB | ss_hot |
 | S21 change from -40 to 105 C | at most 2 dB | 0.31 dB | 0.39 dB | ff_hot |
 | Supply power (mismatch, 20 samples) | at most 10 mW | 7.33 mW nominal | 8.50 mW | tt sample 6 |
@@ -29,9 +29,9 @@ Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-2
 | NF at typical (stretch) | at most 3.0 dB | 1.68 dB | | tt |
 | S22 across the band (stretch) | at most -10 dB | -15.8 dB | -10.6 dB | ss_cold |
 | Tone gain at typical | at least 9 dB | 13.45 dB | | tt |
-| Tone gain, every corner | at least 9 dB | 13.45 dB | 12.42 dB | ss_hot |
+| Tone gain, every corner | at least 9 dB | 13.45 dB | 12.43 dB | ss_hot |
 | Rollett K, 0.1 to 20 GHz | at least 1 | 2.40 | 2.09 | ff_hot |
-| Rollett \|Delta\|, 0.1 to 20 GHz | at most 1 | 0.9966 | 0.9968 | ss_hot |
+| Rollett \|Delta\|, 0.1 to 20 GHz | at most 1 | 0.9970 | 0.9971 | ss_hot |
 | Supply current after start-up | at least 2.5 mA | 6.11 mA | 4.08 mA | ss_cold |
 | Start-up time on a 10 us ramp | at most 20 us | 9.43 us | 9.53 us | ss_cold |
 | Start-up current, mismatch | at least 2.5 mA | | 5.50 mA | tt sample 20 |
