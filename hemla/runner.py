@@ -50,9 +50,9 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def body_of(deck):
+def body_of(deck, root=ROOT):
     """A bench deck without its title, with $ROOT filled in."""
-    text = Path(deck).read_text().replace("$ROOT", str(ROOT))
+    text = Path(deck).read_text().replace("$ROOT", str(root))
     return text.split("\n", 1)[1]
 
 

@@ -1,18 +1,16 @@
 """Input device sizing for simultaneous noise and input match"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hemla import noiseparams, runner
-from hemla.ngspice import MeasurementError, read_wrdata
+from hemla import noise, noiseparams, runner
+from hemla.ngspice import MeasurementError, read_log, read_wrdata
 
 FREQUENCY = 5.25e9
 OMEGA = 2 * np.pi * FREQUENCY
-BOLTZMANN = 1.380649e-23
 CORE_CURRENT = 6.0e-3
 FINGER = 5.0
 VCAS = 0.95
@@ -38,16 +36,6 @@ XLg input gate vss coil l={{lg}}
 """
 
 
-def values(log, *names):
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-        if not match:
-            raise runner.SimulationError(f"ngspice printed no {name}")
-        found[name] = float(match[1])
-    return found
-
-
 class Stage:
     """One width of M1 at the fixed core current, simulated at one corner."""
 
@@ -55,9 +43,11 @@ class Stage:
         self.width, self.folder, self.corner, self.cex = width, Path(folder), corner, cex
         self.gate = self.bias()
 
-    def run(self, name, body, params=()):
+    def run(self, name, body, figures, params=()):
+        """Run one deck and read the named figures from its log."""
         params = (("cex", max(self.cex, 1e-18)), *params)
-        return runner.run(self.folder / name, f"sizing {name}", body, self.corner, params=params)
+        runner.run(self.folder / name, f"sizing {name}", body, self.corner, params=params)
+        return read_log(self.folder / name / "run.log", figures)
 
     def bias(self):
         body = stage(self.width, "Vgate input 0 0.5") + f""".control
@@ -65,17 +55,19 @@ dc Vgate 0.3 0.9 0.001
 let drain_current = i(Vsense)
 meas dc vgate_bias when drain_current={CORE_CURRENT}
 .endc"""
-        return values(self.run("bias", body), "vgate_bias")["vgate_bias"]
+        return self.run("bias", body, ["vgate_bias"])["vgate_bias"]
 
     def impedance(self, ls, lg):
         """Input impedance at the source side of the lossy Lg."""
         body = stage(self.width, f"Vgate input 0 dc {self.gate} ac 1") + """.control
 ac lin 1 5.25G 5.25G
 let impedance = -1/i(Vgate)
-print real(impedance) imag(impedance)
+let resistance = real(impedance)
+let reactance = imag(impedance)
+print resistance reactance
 .endc"""
-        found = values(self.run("zin", body, (("ls", ls), ("lg", lg))), "real(impedance)", "imag(impedance)")
-        return complex(found["real(impedance)"], found["imag(impedance)"])
+        found = self.run("zin", body, ["resistance", "reactance"], (("ls", ls), ("lg", lg)))
+        return complex(found["resistance"], found["reactance"])
 
     def largest_resistance(self):
         """The highest Re(Zin) that any Ls gives, since M1's source capacitance caps it."""
@@ -122,9 +114,9 @@ noise v(sensed) Vgate lin 1 5.25G 5.25G
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc"""
-        self.run("noise", body, (("ls", ls), ("lg", lg)))
+        self.run("noise", body, [], (("ls", ls), ("lg", lg)))
         inoise = read_wrdata(self.folder / "noise" / "noise.txt", ["inoise_spectrum"])["inoise_spectrum"][0]
-        return inoise ** 2 / (4 * BOLTZMANN * 290 * impedance.real)
+        return float(noise.noise_factor(inoise, impedance.real))
 
 
 HEADING = f"{'W um':>6} {'Cex fF':>6} {'Vgs V':>6} {'Re max':>7} {'Ls nH':>6} {'Lg nH':>6} {'Ropt':>6} {'Xopt':>6} {'Rn':>5} {'NFmin':>6} {'NF50':>6}"
@@ -157,20 +149,28 @@ def sweep(widths, folder, corner):
     return [row for width in widths if (row := measure(width, 0.0, folder, corner))]
 
 
+def crossing(rows):
+    """The neighbouring rows whose Ropt brackets 50 ohm, and how far between them 50 ohm lies."""
+    for low, high in zip(rows, rows[1:]):
+        if (low["ropt"] - 50) * (high["ropt"] - 50) <= 0:
+            span = high["ropt"] - low["ropt"]
+            return low, high, (50 - low["ropt"]) / span if span else 0.0
+    return None
+
+
 def cex_sweep(start, values, folder, corner):
     """Ropt and NF at the chosen width against a gate-source capacitor, the other way to pull Ropt down."""
     print(f"Cex sweep at {start['width']:g} um")
     print(HEADING)
     rows = [start] + [row for cex in values if cex > 0 and (row := measure(start["width"], cex, folder, corner))]
-    for low, high in zip(rows, rows[1:]):
-        if (low["ropt"] - 50) * (high["ropt"] - 50) <= 0:
-            share = (50 - low["ropt"]) / (high["ropt"] - low["ropt"])
-            nf = low["nf50"] + share * (high["nf50"] - low["nf50"])
-            cex = low["cex"] + share * (high["cex"] - low["cex"])
-            print(f"Cex for Ropt = 50 ohm: {cex * 1e15:.0f} fF, NF at 50 ohm {nf:.2f} dB against {rows[0]['nf50']:.2f} dB without Cex")
-            return cex
-    print("No Cex in the sweep puts Ropt at 50 ohm")
-    return None
+    if not (found := crossing(rows)):
+        print("No Cex in the sweep puts Ropt at 50 ohm")
+        return None
+    low, high, share = found
+    nf = low["nf50"] + share * (high["nf50"] - low["nf50"])
+    cex = low["cex"] + share * (high["cex"] - low["cex"])
+    print(f"Cex for Ropt = 50 ohm: {cex * 1e15:.0f} fF, NF at 50 ohm {nf:.2f} dB against {rows[0]['nf50']:.2f} dB without Cex")
+    return cex
 
 
 def choose(rows):
@@ -178,12 +178,11 @@ def choose(rows):
     usable = [row for row in rows if row["largest"] >= 50 * HEADROOM]
     if not usable:
         raise runner.SimulationError("no width leaves Re(Zin) headroom for the input match")
-    for low, high in zip(usable, usable[1:]):
-        if (low["ropt"] - 50) * (high["ropt"] - 50) <= 0:
-            share = (50 - low["ropt"]) / (high["ropt"] - low["ropt"])
-            width = low["width"] + share * (high["width"] - low["width"])
-            print(f"Ropt crosses 50 ohm at {width:.0f} um")
-            return width
+    if found := crossing(usable):
+        low, high, share = found
+        width = low["width"] + share * (high["width"] - low["width"])
+        print(f"Ropt crosses 50 ohm at {width:.0f} um")
+        return width
     best = min(usable, key=lambda row: abs(row["ropt"] - 50))
     print(f"Ropt through Lg stays above 50 ohm at every width with {HEADROOM - 1:.0%} headroom on Re(Zin).")
     print(f"Nearest: {best['width']:g} um, Ropt {best['ropt']:.1f} ohm, NF at 50 ohm {best['nf50']:.2f} dB "

@@ -10,10 +10,10 @@ from hemla.ngspice import MeasurementError, read_log
 BENCHES = {"sp": post.sp, "noise": post.noise_bench, "startup": None}
 
 
-def run_bench(name, corner, folder, temp=None, params=()):
-    """Run benches/NAME.sp at a corner and return its figures as (name, value) pairs."""
-    deck = runner.ROOT / "benches" / f"{name}.sp"
-    log = runner.run(folder, name, runner.body_of(deck), corner, temp=temp, params=params)
+def run_bench(name, corner, folder, temp=None, params=(), root=runner.ROOT):
+    """Run benches/NAME.sp of the project at root, at a corner, and return its figures as (name, value) pairs."""
+    deck = Path(root) / "benches" / f"{name}.sp"
+    log = runner.run(folder, name, runner.body_of(deck, root), corner, temp=temp, params=params)
     if BENCHES.get(name):
         return BENCHES[name](Path(folder))
     (Path(folder) / "figures.log").write_text(log)

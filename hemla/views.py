@@ -42,17 +42,14 @@ def main(argv=None):
     print(f"Corner {args.corner}, schematic; M1 and M2 at pre_layout=0 get {args.gate_wiring} of gate wiring"
           + (f"; Lg {args.lgate}" if args.lgate else ""))
     for view, root in (("default", runner.ROOT), ("pre_layout=0", copy)):
-        original, runner.ROOT = runner.ROOT, root
         try:
             figures = {}
             for bench in ("sp", "noise"):
                 folder = Path(args.folder).resolve() / view.replace("=", "") / bench
-                figures |= dict(run_bench(bench, corner, folder, params=(("lgate", args.lgate),) if args.lgate else ()))
+                figures |= dict(run_bench(bench, corner, folder, params=(("lgate", args.lgate),) if args.lgate else (), root=root))
         except (runner.SimulationError, MeasurementError) as error:
             print(f"Error: {view}: {error}")
             return 1
-        finally:
-            runner.ROOT = original
         print(f"  {view:13s} S11 {figures['s11_max_db']:.2f} dB at {figures['s11_max_ghz']:.3f} GHz, "
               f"S21 {figures['s21_min_db']:.2f} dB, S22 {figures['s22_max_db']:.2f} dB, NF {figures['nf_db']:.2f} dB")
     return 0

@@ -64,7 +64,7 @@ make check    # the tests of hemla/, then signoff on each configuration in signo
 | `make test` | pytest on `tests/`. |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/`. |
 
-Three more scripts record design runs: `python3 -m hemla.views` compares the default and `pre_layout=0` views of M1 and M2, and `python3 -m hemla.oppoint --corner ss_hot` prints Vds and Vdsat of every transistor. Their recorded outputs are in `doc/runs/`.
+Two more scripts record design runs: `python3 -m hemla.views` compares the default and `pre_layout=0` views of M1 and M2, and `python3 -m hemla.oppoint --corner ss_hot` prints Vds and Vdsat of every transistor. Their recorded outputs are in `doc/runs/`.
 
 ## Layout of the repository
 
