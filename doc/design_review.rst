@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases
-through it by hand. A second review of the plan added one more case (R2.1). The
-table keeps each case that held for the plan, its severity, the fix, what covers
-it now, and its state. Figures are from the runs named in the last column, all
+Before design work, concrete cases were worked through the plan by hand
+(headroom, range, stability and start-up at the worst corner, and the budgets).
+A second reading of the plan added one more case (R2.1). The table keeps each
+case that held for the plan, its severity, the fix, what covers it now, and its
+state. Figures are from the runs named in the last column, all
 on 2026-12-24 with every block on its schematic.
 
 .. list-table::

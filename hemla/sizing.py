@@ -126,9 +126,9 @@ def measure(width, cex, folder, corner):
     """Match one width and Cex, fit its noise parameters through Lg, and print a row; None where no match exists."""
     point = Stage(width, Path(folder) / f"w{width:g}_c{cex * 1e15:g}", corner, cex)
     largest = point.largest_resistance()
-    lead = f"{width:6g} {cex * 1e15:6g} {point.gate:6.3f} {largest:7.1f}"
+    prefix = f"{width:6g} {cex * 1e15:6g} {point.gate:6.3f} {largest:7.1f}"
     if largest < 50:
-        print(f"{lead}   no input match: Re(Zin) stays below 50 ohm", flush=True)
+        print(f"{prefix}   no input match: Re(Zin) stays below 50 ohm", flush=True)
         return None
     ls, lg, _ = point.match()
     impedances = [complex(z) for z in SOURCES]
@@ -137,7 +137,7 @@ def measure(width, cex, folder, corner):
     zopt = fitted.zopt
     row = dict(width=width, cex=cex, largest=largest, ls=ls, lg=lg, ropt=zopt.real, xopt=zopt.imag,
                nfmin=fitted.nfmin_db, nf50=10 * np.log10(factors[0]))
-    print(f"{lead} {ls * 1e9:6.3f} {lg * 1e9:6.3f} {zopt.real:6.1f} {zopt.imag:6.1f} {fitted.rn:5.1f} "
+    print(f"{prefix} {ls * 1e9:6.3f} {lg * 1e9:6.3f} {zopt.real:6.1f} {zopt.imag:6.1f} {fitted.rn:5.1f} "
           f"{row['nfmin']:6.2f} {row['nf50']:6.2f}", flush=True)
     return row
 
