@@ -13,11 +13,10 @@ BENCHES = {"sp": post.sp, "noise": post.noise_bench, "startup": None}
 def run_bench(name, corner, folder, temp=None, params=(), root=runner.ROOT):
     """Run benches/NAME.sp of the project at root, at a corner, and return its figures as (name, value) pairs."""
     deck = Path(root) / "benches" / f"{name}.sp"
-    log = runner.run(folder, name, runner.body_of(deck, root), corner, temp=temp, params=params)
+    runner.run(folder, name, runner.body_of(deck, root), corner, temp=temp, params=params)
     if BENCHES.get(name):
         return BENCHES[name](Path(folder))
-    (Path(folder) / "figures.log").write_text(log)
-    return list(read_log(Path(folder) / "figures.log", ["idd_ma", "settle_us", "power_mw"]).items())
+    return list(read_log(Path(folder) / "run.log", ["idd_ma", "settle_us", "power_mw"]).items())
 
 
 def main(argv=None):
