@@ -4,8 +4,9 @@ A 290 K source read 317 K
 Seen
 ----
 A resistor with the instance parameter ``temp=16.85`` made the thermal noise of
-316 K in ngspice 45 at die temperatures of -40, 27 and 105 C. Every noise figure
-read about 0.2 dB high.
+316 K in ngspice 45 at die temperatures of -40, 27 and 105 C (a scratch .noise
+deck of one 1 kohm resistor, 2026-12-24, not kept). Every noise figure read
+about 0.2 dB high.
 
 Cause
 -----

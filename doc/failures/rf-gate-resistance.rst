@@ -4,8 +4,9 @@ The kit's RF MOS mode adds a fixed 40 ohm gate resistance
 Seen
 ----
 With ``rfmode=1`` an sg13_lv_nmos of 480 um reports a gate resistance of 40.3 ohm
-at 96 fingers and 40.8 ohm at 40 fingers (ngspice operating point, tt). In the
-first sizing runs this put NF at 50 ohm between 4.5 and 5.9 dB.
+at 96 fingers and 40.8 ohm at 40 fingers (scratch ngspice operating point of one
+device, tt, 2026-12-24, not kept). In the first scratch sizing runs of the same
+day this put NF at 50 ohm between 4.5 and 5.9 dB.
 
 Cause
 -----

@@ -22,5 +22,6 @@ Fix
 The width is the widest that keeps 20 % headroom on Re(Zin) (300 um, Re(Zin)
 up to 65 ohm), where NF at 50 ohm is only 0.11 dB above NFmin. The same run
 shows that a 248 fF gate-source capacitor puts Ropt at 50 ohm, but NF at 50 ohm
-then rises from 1.42 dB to 1.86 dB and S21 of the whole amplifier falls by about
-2.7 dB, so Cex is not fitted. The sizing target stays open in the pending list.
+then rises from 1.42 dB to 1.86 dB. S21 of the whole amplifier falls by about
+2.7 dB with it, from a scratch sp run at tt on 2026-12-24 (schematic, an ideal
+0.3 mA bias in place of cgm_ref, not kept in ``doc/runs/``). Cex is not fitted. The sizing target stays open in the pending list.

@@ -18,5 +18,6 @@ Fix
 vcas comes from an rppd feed into two stacked diodes in ``lna_core``: a wide
 device in weak inversion at the bottom, which sets M1's drain voltage, and a
 small one at M2's current density on top. vcas then follows Vgs over process and
-temperature. ``python3 -m hemla.oppoint --corner ss_hot`` shows M1 at 0.33 V
-against a Vdsat of 0.20 V and Mbc at 0.30 V against 0.20 V.
+temperature. ``python3 -m hemla.oppoint --corner ss_hot`` (schematic,
+2026-12-24, ``doc/runs/oppoint_ss_hot.txt``) shows M1 at 0.33 V against a Vdsat
+of 0.20 V and Mbc at 0.30 V against 0.20 V.
