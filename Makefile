@@ -1,5 +1,6 @@
 # Hemla LNA
 PYTHON ?= python3
+JOBS ?= 2
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -9,13 +10,13 @@ sizing:
 	$(PYTHON) -m hemla.sizing
 
 typ:
-	$(PYTHON) -m hemla.typ --corner tt
+	signoff sim signoff/hemla.toml sp noise startup --corner tt --samples 0 -j $(JOBS) --out build/typ
 
 corners:
-	@for corner in ss_hot ss_cold ff_hot ff_cold; do $(PYTHON) -m hemla.typ --corner $$corner || exit 1; done
+	signoff sim signoff/hemla.toml sp noise startup --corner ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j $(JOBS) --out build/corners
 
 sweep-temp:
-	$(PYTHON) -m hemla.sweep --corner tt
+	$(PYTHON) -m hemla.sweep --corner tt --cores $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

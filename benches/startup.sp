@@ -29,15 +29,15 @@ save i(vramp) i(vheld) ramp_supply
 tran 5n 30u
 
 * Supply current 20 us after each start
-meas tran ramp_ma find i(vramp) at=30u
-meas tran held_ma find i(vheld) at=20u
-let idd_ma = -1000 * ramp_ma
+meas tran ramp_current_a find i(vramp) at=30u
+meas tran held_current_a find i(vheld) at=20u
+let idd_ma = -1000 * ramp_current_a
 print idd_ma
-let idd_ma = -1000 * held_ma
+let idd_ma = -1000 * held_current_a
 print idd_ma
 
 * Settling of the ramp run: last time the current leaves a 5 % band around its final value
-let error = abs(i(vramp) / ramp_ma - 1)
+let error = abs(i(vramp) / ramp_current_a - 1)
 meas tran settle when error=0.05 cross=last
 let settle_us = settle * 1e6
 print settle_us

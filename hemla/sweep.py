@@ -1,37 +1,86 @@
 """NF and S21 of the whole amplifier in 5 C steps"""
 
 import argparse
+import csv
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-from hemla import runner
 from hemla.ngspice import MeasurementError
-from hemla.typ import run_bench
+
+CONFIG = "signoff/hemla.toml"
+ROWS = {"nf": "nf_db", "s21": "s21_min_db", "s11": "s11_max_db"}
+WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?\d+(\.\d*)?)$")
+
+
+def temperatures(step):
+    return list(range(-40, 106, step))
+
+
+def read_values(path, corner, temps):
+    """{temp: {figure: value}} and the netlist view from signoff's values.csv; every row at every temperature."""
+    table, views = {temp: {} for temp in temps}, set()
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise MeasurementError(f"{path} has no row, where, value and netlist columns")
+        for line in reader:
+            if line["row"] not in ROWS:
+                continue
+            found = WHERE.match(line["where"] or "")
+            if not found or found["corner"] != corner:
+                raise MeasurementError(f"{path}: unexpected place {line['where']!r}")
+            temp = float(found["temp"])
+            if temp not in table:
+                raise MeasurementError(f"{path}: temperature {temp} was not asked for")
+            try:
+                table[temp][ROWS[line["row"]]] = float(line["value"])
+            except ValueError:
+                raise MeasurementError(f"{path}: {line['row']} at {temp} C is not a number: {line['value']!r}")
+            views.add(line["netlist"])
+    for temp, figures in table.items():
+        if missing := set(ROWS.values()) - set(figures):
+            raise MeasurementError(f"{path}: no {', '.join(sorted(missing))} at {temp} C")
+    return table, ", ".join(sorted(views))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Record NF and S21 from -40 to 105 C at one process corner")
+    parser = argparse.ArgumentParser(description="Record NF and S21 from -40 to 105 C through signoff sim")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default="build/sweep-temp")
     parser.add_argument("--step", type=int, default=5)
-    parser.add_argument("--output", default="build/sweep-temp/sweep_temp.csv")
+    parser.add_argument("--out", default="build/sweep-temp")
+    parser.add_argument("--cores", default="2")
     args = parser.parse_args(argv)
-    corner = runner.corners()[args.corner]
-    print(f"Corner {args.corner}: {corner['process']}, {corner['vdd']} V, schematic; NF at 5.25 GHz, S21 lowest in band")
-    lines = ["temp_c,nf_db,s21_min_db,s11_max_db"]
+    temps = temperatures(args.step)
+
+    # Run both benches at every temperature
+    command = ["signoff", "sim", CONFIG, "noise", "sp", "--corner", args.corner, "--samples", "0", "-j", args.cores,
+               "--out", str(Path(args.out) / "signoff"), "--at", "temp=" + ",".join(str(temp) for temp in temps)]
+    print("Running " + " ".join(command), flush=True)
+    if subprocess.run(command, stdout=subprocess.DEVNULL).returncode:
+        print("Error: signoff sim failed")
+        return 1
+
+    # Tabulate the figures
     try:
-        for temp in range(-40, 106, args.step):
-            folder = Path(args.folder) / f"t{temp}"
-            noise = dict(run_bench("noise", corner, folder / "noise", temp=temp))
-            sp = dict(run_bench("sp", corner, folder / "sp", temp=temp))
-            lines.append(f"{temp},{noise['nf_db']:.3f},{sp['s21_min_db']:.3f},{sp['s11_max_db']:.3f}")
-            print(f"  {temp:4d} C  NF {noise['nf_db']:.2f} dB  S21 {sp['s21_min_db']:.2f} dB  S11 {sp['s11_max_db']:.2f} dB", flush=True)
-    except (runner.SimulationError, MeasurementError) as error:
+        table, view = read_values(Path(args.out) / "signoff" / "spec" / "values.csv", args.corner, temps)
+    except MeasurementError as error:
         print(f"Error: {error}")
         return 1
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text("\n".join(lines) + "\n")
-    print(f"Wrote {args.output}")
+    print(f"Corner {args.corner}, {view} view of lna_core; NF at 5.25 GHz, S21 lowest and S11 highest in the band")
+    lines = ["temp_c,nf_db,s21_min_db,s11_max_db"]
+    for temp, figures in table.items():
+        lines.append(f"{temp},{figures['nf_db']:.3f},{figures['s21_min_db']:.3f},{figures['s11_max_db']:.3f}")
+        print(f"  {temp:4d} C  NF {figures['nf_db']:.2f} dB  S21 {figures['s21_min_db']:.2f} dB  S11 {figures['s11_max_db']:.2f} dB")
+    s21 = [figures["s21_min_db"] for figures in table.values()]
+    print(f"S21 change across the range: {max(s21) - min(s21):.2f} dB")
+    output = Path(args.out) / "sweep_temp.csv"
+    output.write_text("\n".join(lines) + "\n")
+    print(f"Wrote {output}")
     return 0
 
 

@@ -1,11 +1,9 @@
-"""S-parameters, noise and supply current of the whole amplifier at one corner"""
+"""Project benches through the own runner, for the design scripts"""
 
-import argparse
-import sys
 from pathlib import Path
 
 from hemla import post, runner
-from hemla.ngspice import MeasurementError, read_log
+from hemla.ngspice import read_log
 
 BENCHES = {"sp": post.sp, "noise": post.noise_bench, "startup": None}
 
@@ -17,27 +15,3 @@ def run_bench(name, corner, folder, temp=None, params=(), root=runner.ROOT):
     if BENCHES.get(name):
         return BENCHES[name](Path(folder))
     return list(read_log(Path(folder) / "run.log", ["idd_ma", "settle_us", "power_mw"]).items())
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the main benches at one corner on the schematic")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default="build/typ")
-    parser.add_argument("benches", nargs="*", default=list(BENCHES))
-    args = parser.parse_args(argv)
-    corner = runner.corners()[args.corner]
-    print(f"Corner {args.corner}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, schematic")
-    failed = False
-    for name in args.benches:
-        print(f"Running {name}", flush=True)
-        try:
-            for figure, value in run_bench(name, corner, Path(args.folder) / args.corner / name):
-                print(f"  {figure} = {value:.4g}")
-        except (runner.SimulationError, MeasurementError) as error:
-            print(f"Error: {name}: {error}")
-            failed = True
-    return int(failed)
-
-
-if __name__ == "__main__":
-    sys.exit(main())

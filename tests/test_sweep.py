@@ -1,0 +1,55 @@
+"""Tests of the temperature sweep's table"""
+
+import pytest
+
+from conftest import CASES
+from hemla import sweep
+from hemla.ngspice import MeasurementError
+
+CASE = CASES / "sweep_values.csv"
+
+
+def test_reads_each_figure_at_each_temperature():
+    table, view = sweep.read_values(CASE, "tt", [-40, 105])
+    assert table[-40]["s21_min_db"] == pytest.approx(13.4609528)
+    assert table[105]["nf_db"] == pytest.approx(2.06675956)
+    assert table[105]["s11_max_db"] == pytest.approx(-27.5168016)
+    assert view == "extracted"
+
+
+def test_temperatures_run_from_cold_to_hot():
+    temps = sweep.temperatures(5)
+    assert temps[0] == -40 and temps[-1] == 105 and len(temps) == 30
+
+
+def test_a_missing_temperature_fails():
+    with pytest.raises(MeasurementError, match="at 27"):
+        sweep.read_values(CASE, "tt", [-40, 27, 105])
+
+
+def test_another_corner_fails():
+    with pytest.raises(MeasurementError, match="unexpected place"):
+        sweep.read_values(CASE, "ss_hot", [-40, 105])
+
+
+def test_a_garbled_value_fails(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text(CASE.read_text().replace("13.1557246", "13.15.57"))
+    with pytest.raises(MeasurementError, match="not a number"):
+        sweep.read_values(garbled, "tt", [-40, 105])
+
+
+def test_a_cut_file_fails(tmp_path):
+    cut = tmp_path / "values.csv"
+    cut.write_text("\n".join(CASE.read_text().splitlines()[:4]) + "\n")
+    with pytest.raises(MeasurementError, match="no"):
+        sweep.read_values(cut, "tt", [-40, 105])
+
+
+def test_a_missing_file_and_a_wrong_header_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        sweep.read_values(tmp_path / "values.csv", "tt", [-40, 105])
+    wrong = tmp_path / "wrong.csv"
+    wrong.write_text("name,value\ns21,13\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        sweep.read_values(wrong, "tt", [-40, 105])
