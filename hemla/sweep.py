@@ -1,12 +1,12 @@
 """NF and S21 of the whole amplifier in 5 C steps"""
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from hemla import values
 from hemla.ngspice import MeasurementError
 
 CONFIG = "signoff/hemla.toml"
@@ -20,28 +20,16 @@ def temperatures(step):
 
 def read_values(path, corner, temps):
     """{temp: {figure: value}} and the netlist view from signoff's values.csv; every row at every temperature."""
-    table, views = {temp: {} for temp in temps}, set()
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise MeasurementError(f"{path} has no row, where, value and netlist columns")
-        for line in reader:
-            if line["row"] not in ROWS:
-                continue
-            found = WHERE.match(line["where"] or "")
-            if not found or found["corner"] != corner:
-                raise MeasurementError(f"{path}: unexpected place {line['where']!r}")
-            temp = float(found["temp"])
-            if temp not in table:
-                raise MeasurementError(f"{path}: temperature {temp} was not asked for")
-            try:
-                table[temp][ROWS[line["row"]]] = float(line["value"])
-            except ValueError:
-                raise MeasurementError(f"{path}: {line['row']} at {temp} C is not a number: {line['value']!r}")
-            views.add(line["netlist"])
+    found, views = values.read_values(path, ROWS)
+    table = {temp: {} for temp in temps}
+    for where, figures in found.items():
+        place = WHERE.match(where or "")
+        if not place or place["corner"] != corner:
+            raise MeasurementError(f"{path}: unexpected place {where!r}")
+        temp = float(place["temp"])
+        if temp not in table:
+            raise MeasurementError(f"{path}: temperature {temp} was not asked for")
+        table[temp].update({ROWS[row]: value for row, value in figures.items()})
     for temp, figures in table.items():
         if missing := set(ROWS.values()) - set(figures):
             raise MeasurementError(f"{path}: no {', '.join(sorted(missing))} at {temp} C")
