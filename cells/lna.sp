@@ -7,7 +7,7 @@
 .include ../models/coil.sp
 
 * Coil values from make sizing (Lg, Ls) and the output match (Ld)
-.param lgate=2.5n lsource=0.38n ldrain=2n
+.param lgate=2.5n lsource=0.5n ldrain=2n
 
 .subckt lna rfin rfout vdd vss
 

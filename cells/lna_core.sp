@@ -14,19 +14,19 @@ XCin lg_in rfin cap_cmim w=36.5u l=36.5u $ 2 pF, 15 ohm at 5.25 GHz, absorbed by
 XRcas vdd vcas vss rppd w=0.5u l=20u b=0 $ about 10 kohm, 13 to 29 uA into the stack over the recorded corners
 XMdiode vcas vcas low vss sg13_lv_nmos w=2u l=0.13u ng=1 $ near M2's current density, so it tracks Vgs2
 XMweak low low vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ weak inversion, sets M1's drain near 0.35 V
-XCcas vcas vss cap_cmim w=51.6u l=51.6u $ 4 pF, 7.6 ohm at 5.25 GHz on M2's gate
+XRdamp vcas bypass vss rsil w=2.5u l=0.5u b=0 $ 5 ohm: the drawn pair's 37 fF from drain to mid makes M2 a Colpitts stage near 20 GHz, and this damps it
+XCcas bypass vss cap_cmim w=51.6u l=51.6u $ 4 pF, 7.6 ohm at 5.25 GHz on M2's gate
 
 * Supply decap
 * The damped branch alone would put its resistor in series with Ld at RF, so an undamped part holds Ld's supply end.
-XCdec vdd vss cap_cmim w=81.6u l=81.6u $ 10 pF undamped
-XCsnub vdd snub cap_cmim w=141.4u l=141.4u $ 30 pF damping branch
+* Drawn as 5 pF units, since the PCell stops at 8 pF: two make the 10 pF undamped part, six the 30 pF damping branch.
+XCdec1 vdd vss cap_cmim w=57.7u l=57.7u
+XCdec2 vdd vss cap_cmim w=57.7u l=57.7u
+XCsnub1 vdd snub cap_cmim w=57.7u l=57.7u
+XCsnub2 vdd snub cap_cmim w=57.7u l=57.7u
+XCsnub3 vdd snub cap_cmim w=57.7u l=57.7u
+XCsnub4 vdd snub cap_cmim w=57.7u l=57.7u
+XCsnub5 vdd snub cap_cmim w=57.7u l=57.7u
+XCsnub6 vdd snub cap_cmim w=57.7u l=57.7u
 XRsnub snub vss vss rppd w=20u l=0.5u b=0 $ near sqrt(1 nH / 40 pF) with its contacts, takes the Q out of the bond-wire resonance
-
-* Wiring estimates
-XCwgate gate vss cparasitic c=10f
-XCwsource source vss cparasitic c=10f
-XCwdrain drain vss cparasitic c=20f
-XCwlg lg_in vss cparasitic c=10f
-XCwrf rfin vss cparasitic c=40f
-XCwcas vcas vss cparasitic c=5f
 .ends lna_core

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hemla import values
+from hemla.runner import ROOT
 from hemla.ngspice import MeasurementError, read_wrdata
 
 CONFIG = "signoff/hemla.toml"
@@ -46,23 +47,25 @@ def simulate(out, lgates, lsources, corners="tt", schematic=False, cores=2):
                "--at", "lgate=" + ",".join(lgates), "--at", "lsource=" + ",".join(lsources)]
     if schematic:
         command.append("--schematic")
-    if subprocess.run(command, stdout=subprocess.DEVNULL).returncode:
+
+    # Exit 1 only says that a row was missed somewhere, so count the results instead
+    if subprocess.run(command, stdout=subprocess.DEVNULL).returncode not in (0, 1):
         raise MeasurementError("signoff sim failed: " + " ".join(command))
-    found = {}
-    for run in sorted(Path(out, "spec", "sp").glob("*")):
-        found[parameters(run / "run.sp")] = impedance(run / "sp_band.txt")
-    table, views = values.read_values(Path(out) / "spec" / "values.csv", {"s11", "s21"})
-    return found, table, views
+    runs = sorted(Path(out, "spec", "sp").glob("*"))
+    table, _ = values.read_values(Path(out) / "spec" / "values.csv", {"s11", "s21", "s22"})
+    points = len(corners.split(",")) * len(lgates) * len(lsources)
+    if len(runs) != points or len(table) != points:
+        raise MeasurementError(f"signoff sim gave {len(table)} of {points} points: " + " ".join(command))
+    return {parameters(run / "run.sp"): impedance(run / "sp_band.txt") for run in runs}, table
 
 
 def search(out, lg, ls, corner="tt", schematic=False, cores=2):
     """Newton steps on Lg and Ls until Zin is 50 ohm at 5.25 GHz."""
     for iteration in range(10):
         names = (nano(lg), nano(lg + STEP_LG)), (nano(ls), nano(ls + STEP_LS))
-        found, _, views = simulate(Path(out) / f"step{iteration}", *names, corner, schematic, cores)
+        found, _ = simulate(Path(out) / f"step{iteration}", *names, corner, schematic, cores)
         base = found[names[0][0], names[1][0]]
-        print(f"  Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH: Zin {base.real:.1f} {base.imag:+.1f}j ohm "
-              f"({', '.join(sorted(views))})", flush=True)
+        print(f"  Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH: Zin {base.real:.1f} {base.imag:+.1f}j ohm", flush=True)
         if abs(base - 50) < 0.5:
             return lg, ls
         by_lg = (found[names[0][1], names[1][0]] - base) / STEP_LG
@@ -75,12 +78,20 @@ def search(out, lg, ls, corner="tt", schematic=False, cores=2):
 
 
 def report(out, lg, ls, schematic, cores):
-    """S11 and S21 at every corner with the chosen coils."""
-    _, table, views = simulate(out, [nano(lg)], [nano(ls)], CORNERS, schematic, cores)
-    print(f"  {', '.join(sorted(views))} view, Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH")
+    """S11, S21 and S22 at every corner with one pair of coils; returns the worst S11 and S21."""
+    _, table = simulate(out, [nano(lg)], [nano(ls)], CORNERS, schematic, cores)
+    print(f"  {'schematic' if schematic else 'extracted core'}, Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH")
     for where, figures in table.items():
-        print(f"    {where:40s} S11 {figures['s11']:7.2f} dB  S21 {figures['s21']:6.2f} dB")
-    return max(figures["s11"] for figures in table.values())
+        print(f"    {where.split()[0]:8s} S11 {figures['s11']:7.2f} dB  S21 {figures['s21']:6.2f} dB  S22 {figures['s22']:7.2f} dB")
+    return max(figures["s11"] for figures in table.values()), min(figures["s21"] for figures in table.values())
+
+
+def chosen():
+    """Lg and Ls as cells/lna.sp sets them."""
+    found = re.search(r"^\.param lgate=(\S+)n lsource=(\S+)n", (ROOT / "cells" / "lna.sp").read_text(), re.M)
+    if not found:
+        raise MeasurementError("cells/lna.sp sets no lgate and lsource in nH")
+    return float(found[1]) * 1e-9, float(found[2]) * 1e-9
 
 
 def main(argv=None):
@@ -92,17 +103,20 @@ def main(argv=None):
     parser.add_argument("--out", default="build/coils")
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args(argv)
-    print(f"Coil search at {args.corner}, {'schematic' if args.schematic else 'the layout where lna_core has one'}", flush=True)
+    print(f"Coil search at {args.corner} on the {'schematic' if args.schematic else 'extracted core'}", flush=True)
     try:
         lg, ls = search(Path(args.out) / "search", args.lgate * 1e-9, args.lsource * 1e-9, args.corner,
                         args.schematic, args.cores)
-        print(f"Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH")
-        print("Both views at every corner with these coils")
-        worst = [report(Path(args.out) / view, lg, ls, view == "schematic", args.cores) for view in ("layout", "schematic")]
+        print(f"Zin = 50 ohm at 5.25 GHz: Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH")
+        pairs = {"solved": (lg, ls), "lna.sp": chosen()}
+        for name, (lg, ls) in pairs.items():
+            print(f"Both views at every corner, coils {name}")
+            worst = [report(Path(args.out) / f"{name}_{view}", lg, ls, view == "schematic", args.cores)
+                     for view in ("extracted", "schematic")]
+            print(f"  highest S11 {max(s11 for s11, _ in worst):.2f} dB, lowest S21 {min(s21 for _, s21 in worst):.2f} dB")
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1
-    print(f"Highest S11 in the band: {max(worst):.2f} dB")
     return 0
 
 
