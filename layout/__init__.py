@@ -1,0 +1,1 @@
+"""Hemla layout scripts."""
