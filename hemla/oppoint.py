@@ -1,4 +1,4 @@
-"""Drain voltage and saturation voltage of every transistor at one corner"""
+"""Operating point of every transistor at one corner"""
 
 import argparse
 import re
@@ -12,11 +12,11 @@ TOP = "lna"
 FILES = ("lna_core", "cascode", "bias_mirror", "cgm_ref", "out_match", "lna")
 
 
-def hierarchy():
+def hierarchy(root=None):
     """{subcircuit: [(instance, model)]} read from the cell files."""
     found, inside = {}, None
     for name in FILES:
-        for line in (runner.ROOT / "cells" / f"{name}.sp").read_text().split("\n"):
+        for line in (Path(root or runner.ROOT) / "cells" / f"{name}.sp").read_text().split("\n"):
             words = line.split(" $ ")[0].split()
             if not words or words[0].startswith("*"):
                 continue
@@ -40,18 +40,24 @@ def transistors(tree, cell=TOP, path="xdut"):
             yield from transistors(tree, model, f"{path}.{instance}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print Vds, Vdsat and Vgs of every transistor at one corner")
-    parser.add_argument("--corner", default="ss_hot")
-    parser.add_argument("--vdd", type=float, help="a supply other than the corner's")
-    parser.add_argument("--temp", type=float, help="a temperature other than the corner's")
-    parser.add_argument("--folder", default="build/oppoint")
-    args = parser.parse_args(argv)
-    corner = runner.corners()[args.corner]
-    devices = list(transistors(hierarchy()))
-    probes = [f"@n.{path}.n{model}[{quantity}]" for path, model in devices for quantity in ("vds", "vdss", "vgs", "ids")]
-    body = f""".include {runner.ROOT}/cells/lna.sp
-.include {runner.ROOT}/models/pad.sp
+QUANTITIES = ("vds", "vdss", "vgs", "ids", "gm", "gds")
+PASSIVES = ("res", "cap", "hbt")
+HEADING = f"{'device':42s} {'Id uA':>9} {'Vgs':>7} {'Vds':>7} {'Vdsat':>7} {'Vds/Vdsat':>9} {'gm mS':>8} {'gds mS':>8}"
+
+
+def describe(corner):
+    """Process, supply, temperature and passive corners in words."""
+    passives = ", ".join(f"{name} {corner.get(name, 'typ')}" for name in PASSIVES)
+    return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives}"
+
+
+def operating_point(corner, folder, root=None):
+    """{instance path: {quantity: value}} of every transistor of the amplifier at a corner, magnitudes for PMOS."""
+    root = runner.ROOT if root is None else Path(root).resolve()
+    devices = list(transistors(hierarchy(root)))
+    probes = [f"@n.{path}.n{model}[{quantity}]" for path, model in devices for quantity in QUANTITIES]
+    body = f""".include {root}/cells/lna.sp
+.include {root}/models/pad.sp
 .param vdd=1.2
 Vsupply vdd 0 {{vdd}}
 Xpadin rfin vdd 0 pad
@@ -62,25 +68,46 @@ Rload rfout 0 50
 .control
 op
 """ + "".join(f"print {probe}\n" for probe in probes) + ".endc\n"
+    log = runner.run(folder, "operating point", body, corner)
+    values = {name.lower(): float(value) for name, value in re.findall(r"^(@\S+)\s*=\s*(\S+)", log, re.M)}
+    found = {}
+    for path, model in devices:
+        try:
+            found[path] = {quantity: abs(values[f"@n.{path}.n{model}[{quantity}]"]) for quantity in QUANTITIES}
+        except KeyError as missing:
+            raise MeasurementError(f"ngspice printed no {missing}") from None
+    return found
+
+
+def table(found):
+    """One line a transistor, flagged where Vds is below Vdsat."""
+    lines = [HEADING]
+    for path, read in found.items():
+        flag = "" if read["vds"] >= read["vdss"] else "  below Vdsat"
+        lines.append(f"{path:42s} {read['ids'] * 1e6:9.2f} {read['vgs']:7.3f} {read['vds']:7.3f} {read['vdss']:7.3f} "
+                     f"{read['vds'] / read['vdss']:9.2f} {read['gm'] * 1e3:8.3f} {read['gds'] * 1e3:8.4f}{flag}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print Id, Vgs, Vds, Vdsat, gm and gds of every transistor at one corner")
+    parser.add_argument("--corner", default="ss_hot")
+    parser.add_argument("--vdd", type=float, help="a supply other than the corner's")
+    parser.add_argument("--temp", type=float, help="a temperature other than the corner's")
+    for name in PASSIVES:
+        parser.add_argument(f"--{name}", choices=("typ", "bcs", "wcs"), help=f"a {name} corner other than the corner's")
+    parser.add_argument("--folder", default="build/oppoint")
+    args = parser.parse_args(argv)
+    corner = dict(runner.corners()[args.corner])
+    corner |= {name: value for name, value in (("vdd", args.vdd), ("temp", args.temp)) if value is not None}
+    corner |= {name: getattr(args, name) for name in PASSIVES if getattr(args, name)}
     try:
-        log = runner.run(Path(args.folder) / args.corner, "operating point", body, corner, temp=args.temp, vdd=args.vdd)
-    except runner.SimulationError as error:
+        found = operating_point(corner, Path(args.folder) / args.corner)
+    except (runner.SimulationError, MeasurementError) as error:
         print(f"Error: {error}")
         return 1
-    values = {name.lower(): float(value) for name, value in re.findall(r"^(@\S+)\s*=\s*(\S+)", log, re.M)}
-    vdd = corner["vdd"] if args.vdd is None else args.vdd
-    temp = corner["temp"] if args.temp is None else args.temp
-    print(f"Corner {args.corner} at {vdd} V, {temp} C, schematic; PMOS values are magnitudes")
-    print(f"{'device':42s} {'Id uA':>9} {'Vgs':>7} {'Vds':>7} {'Vdsat':>7} {'Vds/Vdsat':>9}")
-    try:
-        for path, model in devices:
-            read = {quantity: values[f"@n.{path}.n{model}[{quantity}]"] for quantity in ("vds", "vdss", "vgs", "ids")}
-            vds, vdsat = abs(read["vds"]), abs(read["vdss"])
-            flag = "" if vds >= vdsat else "  below Vdsat"
-            print(f"{path:42s} {abs(read['ids']) * 1e6:9.2f} {abs(read['vgs']):7.3f} {vds:7.3f} {vdsat:7.3f} {vds / vdsat:9.2f}{flag}")
-    except KeyError as missing:
-        print(f"Error: ngspice printed no {missing}")
-        return 1
+    print(f"Corner {args.corner} at {describe(corner)}, schematic; PMOS values are magnitudes")
+    print("\n".join(table(found)))
     return 0
 
 

@@ -2,7 +2,8 @@
 
 import pytest
 
-from hemla import oppoint, runner, sizing, views
+from hemla import crossings, oppoint, runner, sizing, views
+from hemla.ngspice import MeasurementError
 
 
 def row(width, ropt, largest=70.0):
@@ -58,3 +59,161 @@ def test_view_copy_fails_without_the_pair(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "ROOT", fake)
     with pytest.raises(Exception):
         views.copy_project(tmp_path / "copy", "20f")
+
+
+def test_highest_current_from_the_worst_sample():
+    assert sizing.highest_current(8.5) == pytest.approx(7.0588e-3, rel=1e-4)
+    assert sizing.highest_current(5.0, current=4e-3) == pytest.approx(8e-3)
+
+
+@pytest.mark.parametrize("worst", [0.0, -8.5, float("nan")])
+def test_highest_current_needs_a_positive_power(worst):
+    with pytest.raises(MeasurementError):
+        sizing.highest_current(worst)
+
+
+def test_currents_are_sorted_and_held_under_the_ceiling():
+    assert sizing.currents_of("7,6,6.5", 7.06e-3) == pytest.approx([6e-3, 6.5e-3, 7e-3])
+    with pytest.raises(MeasurementError, match="7.1 mA"):
+        sizing.currents_of("6,7.1", 7.06e-3)
+
+
+@pytest.mark.parametrize("text", ["6,abc", "6,,7", "", "0", "-6"])
+def test_garbled_currents_fail(text):
+    with pytest.raises(MeasurementError):
+        sizing.currents_of(text, 7.06e-3)
+
+
+def values_csv(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_spread_of_a_mismatch_run(tmp_path):
+    path = values_csv(tmp_path / "values.csv", [
+        "power,tt sample 1,7.0,mW,schematic", "power,tt sample 2,8.0,mW,schematic", "power,tt sample 3,9.0,mW,schematic",
+        "startup_current,tt,6.1,mA,schematic",
+        "startup_mismatch,tt sample 1,5.0,mA,schematic", "startup_mismatch,tt sample 1,7.0,mA,schematic",
+        "startup_mismatch,tt sample 2,6.0,mA,schematic", "startup_mismatch,tt sample 3,6.0,mA,schematic"])
+    samples = sizing.power_samples(path)
+    assert sizing.statistics(samples["power"]) == pytest.approx(dict(low=7.0, high=9.0, mean=8.0, sigma=1.0))
+    assert sizing.statistics(samples["startup_mismatch"])["sigma"] == pytest.approx(0.8165, rel=1e-4)
+    assert sizing.report_spread(path) == (9.0, 3)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["power,tt sample 1,7.0,mW,schematic", "power,tt sample 2,seven,mW,schematic"], "not a number"),
+    (["power,tt,7.0,mW,schematic", "power,tt sample 2,7.1,mW,schematic"], "not a mismatch sample"),
+    (["power,tt sample 1,7.0,mW,schematic"], "at least 2"),
+])
+def test_garbled_mismatch_runs_fail(tmp_path, lines, message):
+    path = values_csv(tmp_path / "values.csv", lines + ["startup_mismatch,tt sample 1,6,mA,schematic",
+                                                        "startup_mismatch,tt sample 2,6,mA,schematic"])
+    with pytest.raises(MeasurementError, match=message):
+        sizing.power_samples(path)
+
+
+def test_a_missing_mismatch_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        sizing.power_samples(tmp_path / "values.csv")
+    (tmp_path / "other.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        sizing.power_samples(tmp_path / "other.csv")
+
+
+def point(width, current, ropt, largest=70.0):
+    return dict(width=width, current=current, ropt=ropt, largest=largest, nf50=1.5, nfmin=1.4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_point_takes_the_least_current_that_crosses(order):
+    rows = [point(200, 6e-3, 90.0), point(300, 6e-3, 70.0), point(200, 7e-3, 60.0), point(300, 7e-3, 40.0),
+            point(200, 8e-3, 55.0), point(300, 8e-3, 45.0)][::order]
+    width, current = sizing.choose_point(rows)
+    assert current == pytest.approx(7e-3)
+    assert width == pytest.approx(250.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_point_falls_back_to_the_nearest(order):
+    rows = [point(200, 6e-3, 90.0), point(300, 6e-3, 70.0), point(300, 7e-3, 60.0, largest=55.0),
+            point(200, 7e-3, 75.0)][::order]
+    assert sizing.choose_point(rows) == (300, 6e-3)
+
+
+def test_stage_views():
+    schematic = sizing.stage(300, "", "default")
+    extracted = sizing.stage(300, "", "pre_layout=0", "25f")
+    assert "pre_layout" not in schematic and "cparasitic" not in schematic
+    assert extracted.count("pre_layout=0") == 2
+    assert "XCwgate gate vss cparasitic c=25f" in extracted
+    with pytest.raises(runner.SimulationError):
+        sizing.stage(300, "", "extracted")
+
+
+def test_crossings_swap_the_passives():
+    corner = crossings.corner_of("ss_bcs_hot")
+    assert (corner["process"], corner["vdd"], corner["temp"]) == ("ss", 1.08, 105)
+    assert {corner[name] for name in ("res", "cap", "hbt")} == {"bcs"}
+    assert "res_bcs" in runner.header(corner) and "mos_ss" in runner.header(corner)
+    assert {crossings.corner_of(name)["res"] for name in ("ff_wcs_cold", "ff_wcs_hot")} == {"wcs"}
+    assert crossings.corner_of("tt")["process"] == "tt"
+    with pytest.raises(MeasurementError):
+        crossings.corner_of("ss_nokit")
+
+
+def test_crossing_rows_leave_out_samples_and_corner_lists():
+    names = {spec["name"] for spec in crossings.rows()}
+    assert {"s21", "nf", "s11", "rollett_k", "startup_current", "startup_time", "s21_budget"} <= names
+    assert not names & {"power", "startup_mismatch", "nf_typical", "iip3", "function"}
+
+
+@pytest.mark.parametrize("spec, value, expected", [
+    (dict(name="s21", min=9), 12.5, 3.5), (dict(name="s21", min=9), 8.0, -1.0),
+    (dict(name="s11", max=-10), -12.0, 2.0), (dict(name="s11", max=-10), -8.5, -1.5)])
+def test_margin_in_both_directions(spec, value, expected):
+    assert crossings.margin(spec, value) == pytest.approx(expected)
+
+
+def test_start_currents_need_both_runs(tmp_path):
+    (tmp_path / "run.log").write_text("idd_ma = 6.1\nsettle_us = 9.4\nidd_ma = 6.2\n")
+    assert crossings.start_currents(tmp_path) == [6.1, 6.2]
+    (tmp_path / "run.log").write_text("idd_ma = 6.1\nsettle_us = 9.4\n")
+    with pytest.raises(MeasurementError):
+        crossings.start_currents(tmp_path)
+
+
+def test_operating_point_table_flags_triode():
+    read = dict(vds=0.1, vdss=0.2, vgs=0.6, ids=1e-3, gm=10e-3, gds=1e-3)
+    lines = oppoint.table({"xdut.xm1": read, "xdut.xm2": read | {"vds": 0.5}})
+    assert lines[1].endswith("below Vdsat") and not lines[2].endswith("below Vdsat")
+    assert "10.000" in lines[1] and "1.0000" in lines[1]
+
+
+def test_crossing_snapshot_counts_the_wire_loads(tmp_path):
+    source = tmp_path / "source"
+    for folder in crossings.FOLDERS:
+        (source / folder).mkdir(parents=True)
+    for cell, lines in (("lna_core", 2), ("cascode", 0), ("bias_mirror", 1)):
+        text = "".join(f"XCw{index} n{index} vss cparasitic c=5f\n" for index in range(lines))
+        (source / "cells" / f"{cell}.sp").write_text(f"* {cell}\n* XCold a b cparasitic\n{text}")
+    copy = crossings.snapshot(tmp_path / "copy", source)
+    assert crossings.wire_loads(copy) == {"lna_core": 2, "cascode": 0, "bias_mirror": 1}
+    (copy / "cells" / "cascode.sp").unlink()
+    with pytest.raises(OSError):
+        crossings.wire_loads(copy)
+
+
+@pytest.mark.parametrize("arguments", [["--widths", "300,x"], ["--cex", "0,-100"], ["--currents", "6,9"],
+                                       ["--corner", "nokit"], ["--spread"], ["--jobs", "0"]])
+def test_sizing_refuses_a_garbled_command_line_before_simulating(arguments, tmp_path):
+    assert sizing.main([*arguments, "--folder", str(tmp_path / "sizing")]) == 1
+    assert not (tmp_path / "sizing").exists()
+
+
+def test_sizing_spread_reports_the_ceiling(tmp_path, capsys):
+    path = values_csv(tmp_path / "values.csv", [
+        "power,tt sample 1,7.0,mW,schematic", "power,tt sample 2,8.0,mW,schematic",
+        "startup_mismatch,tt sample 1,6.0,mA,schematic", "startup_mismatch,tt sample 2,6.2,mA,schematic"])
+    assert sizing.main(["--power-run", str(path), "--spread"]) == 0
+    assert "Highest core current 7.50 mA" in capsys.readouterr().out

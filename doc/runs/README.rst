@@ -2,7 +2,9 @@ Recorded runs
 =============
 
 These runs are made outside CI. Each file starts with the command that made it
-and the date. All of them simulate the schematic, with wire-load estimates.
+and the date. All of them simulate the schematic. The first line also names the
+state of the cells that a run used, because the core lost its wire-load
+estimates once it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -32,3 +34,42 @@ and the date. All of them simulate the schematic, with wire-load estimates.
        ``tests/faults/startup_dead.patch``
      - The ramp starts the faulty reference through junction currents, the
        release from the zero-current state stays at 4.3 uA
+   * - ``sizing_current.txt``, ``sizing_current_prelayout0.txt``
+     - ``python3 -m hemla.sizing [--view pre_layout=0]`` (tt)
+     - The second sizing attempt: width and core current (6.0 to 7.0 mA,
+       the ceiling set by the worst of the power row's 20 samples), both
+       device views
+   * - ``sizing_long_pair.txt``, ``sizing_long_pair_prelayout0.txt``
+     - ``python3 -m hemla.sizing --power-run ... --currents 6.0,7.0,7.8``
+       (tt)
+     - The third attempt: the same up to 7.8 mA, which the narrower spread of
+       the 1.04 um reference pair allows
+   * - ``power_tt_20.txt``, ``mismatch_tt_300.txt``
+     - ``signoff sim signoff/hemla.toml startup --corner tt --samples N``,
+       then ``python3 -m hemla.sizing --power-run ... --spread``
+     - Supply power and start-up current over 20 and 300 mismatch samples with
+       the 0.13 um reference pair
+   * - ``power_tt_20_long_pair.txt``, ``mismatch_tt_300_long_pair.txt``
+     - the same with ``--schematic``
+     - The same with the 1.04 um reference pair
+   * - ``mismatch_contributors.txt``
+     - ``signoff sim ... startup --samples 100`` on copies of the project
+     - The spread of each device group alone, the reference pair at four
+       lengths, and two changes of the replica tried on copies
+   * - ``rows_long_pair.txt``
+     - ``signoff sim signoff/hemla.toml sp noise startup tone drift --corner
+       tt,ss_hot,ss_cold,ff_hot,ff_cold --schematic``
+     - Every row at the five corners with the 1.04 um reference pair
+   * - ``crossing_ss_bcs_cold.txt``, ``crossing_ss_bcs_hot.txt``,
+       ``crossing_ff_wcs_cold.txt``, ``crossing_ff_wcs_hot.txt``,
+       ``crossing_ff_1v08_hot.txt``
+     - ``python3 -m hemla.crossings NAME``
+     - Operating point with gm and gds, sp, noise and startup at the crossings
+       (ss at 1.08 V with bcs passives, ff at 1.32 V with wcs passives, each at
+       -40 and 105 C, and ff at 1.08 V and 105 C), held to the rows
+   * - ``crossing_tt.txt``, ``corner_ss_hot.txt``
+     - ``python3 -m hemla.crossings tt`` (or ``ss_hot``)
+     - The same at two locked corners, for comparison
+   * - ``crossing_ff_1v08_hot_short_pair.txt``, ``corner_ss_hot_short_pair.txt``
+     - the same with ``--source`` on a copy with the 0.13 um reference pair
+     - M1's headroom and the rows before the reference pair was lengthened
