@@ -52,7 +52,7 @@ def simulate(out, lgates, lsources, corners="tt", schematic=False, cores=2):
     if subprocess.run(command, stdout=subprocess.DEVNULL).returncode not in (0, 1):
         raise MeasurementError("signoff sim failed: " + " ".join(command))
     runs = sorted(Path(out, "spec", "sp").glob("*"))
-    table, _ = values.read_values(Path(out) / "spec" / "values.csv", {"s11", "s21", "s22"})
+    table = values.read_values(Path(out) / "spec" / "values.csv", {"s11", "s21", "s22"})
     points = len(corners.split(",")) * len(lgates) * len(lsources)
     if len(runs) != points or len(table) != points:
         raise MeasurementError(f"signoff sim gave {len(table)} of {points} points: " + " ".join(command))
@@ -80,7 +80,7 @@ def search(out, lg, ls, corner="tt", schematic=False, cores=2):
 def report(out, lg, ls, schematic, cores):
     """S11, S21 and S22 at every corner with one pair of coils; returns the worst S11 and S21."""
     _, table = simulate(out, [nano(lg)], [nano(ls)], CORNERS, schematic, cores)
-    print(f"  {'schematic' if schematic else 'extracted core'}, Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH")
+    print(f"  {'schematic' if schematic else values.core_view(CONFIG)}, Lg {lg * 1e9:.3f} nH, Ls {ls * 1e9:.3f} nH")
     for where, figures in table.items():
         print(f"    {where.split()[0]:8s} S11 {figures['s11']:7.2f} dB  S21 {figures['s21']:6.2f} dB  S22 {figures['s22']:7.2f} dB")
     return max(figures["s11"] for figures in table.values()), min(figures["s21"] for figures in table.values())
@@ -103,7 +103,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/coils")
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args(argv)
-    print(f"Coil search at {args.corner} on the {'schematic' if args.schematic else 'extracted core'}", flush=True)
+    print(f"Coil search at {args.corner} on the {'schematic' if args.schematic else values.core_view(CONFIG)}", flush=True)
     try:
         lg, ls = search(Path(args.out) / "search", args.lgate * 1e-9, args.lsource * 1e-9, args.corner,
                         args.schematic, args.cores)
@@ -112,7 +112,7 @@ def main(argv=None):
         for name, (lg, ls) in pairs.items():
             print(f"Both views at every corner, coils {name}")
             worst = [report(Path(args.out) / f"{name}_{view}", lg, ls, view == "schematic", args.cores)
-                     for view in ("extracted", "schematic")]
+                     for view in ("configured", "schematic")]
             print(f"  highest S11 {max(s11 for s11, _ in worst):.2f} dB, lowest S21 {min(s21 for _, s21 in worst):.2f} dB")
     except MeasurementError as error:
         print(f"Error: {error}")

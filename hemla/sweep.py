@@ -19,8 +19,8 @@ def temperatures(step):
 
 
 def read_values(path, corner, temps):
-    """{temp: {figure: value}} and the netlist view from signoff's values.csv; every row at every temperature."""
-    found, views = values.read_values(path, ROWS)
+    """{temp: {figure: value}} from signoff's values.csv; every row at every temperature."""
+    found = values.read_values(path, ROWS)
     table = {temp: {} for temp in temps}
     for where, figures in found.items():
         place = WHERE.match(where or "")
@@ -33,7 +33,7 @@ def read_values(path, corner, temps):
     for temp, figures in table.items():
         if missing := set(ROWS.values()) - set(figures):
             raise MeasurementError(f"{path}: no {', '.join(sorted(missing))} at {temp} C")
-    return table, ", ".join(sorted(views))
+    return table
 
 
 def main(argv=None):
@@ -55,11 +55,11 @@ def main(argv=None):
 
     # Tabulate the figures
     try:
-        table, view = read_values(Path(args.out) / "signoff" / "spec" / "values.csv", args.corner, temps)
+        table = read_values(Path(args.out) / "signoff" / "spec" / "values.csv", args.corner, temps)
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1
-    print(f"Corner {args.corner}, {view} view of lna_core; NF at 5.25 GHz, S21 lowest and S11 highest in the band")
+    print(f"Corner {args.corner}, lna_core as its {values.core_view(CONFIG)}; NF at 5.25 GHz, S21 lowest and S11 highest in the band")
     lines = ["temp_c,nf_db,s21_min_db,s11_max_db"]
     for temp, figures in table.items():
         lines.append(f"{temp},{figures['nf_db']:.3f},{figures['s21_min_db']:.3f},{figures['s11_max_db']:.3f}")

@@ -3,18 +3,17 @@
 import pytest
 
 from conftest import CASES
-from hemla import sweep
+from hemla import sweep, values
 from hemla.ngspice import MeasurementError
 
 CASE = CASES / "sweep_values.csv"
 
 
 def test_reads_each_figure_at_each_temperature():
-    table, view = sweep.read_values(CASE, "tt", [-40, 105])
+    table = sweep.read_values(CASE, "tt", [-40, 105])
     assert table[-40]["s21_min_db"] == pytest.approx(13.4609528)
     assert table[105]["nf_db"] == pytest.approx(2.06675956)
     assert table[105]["s11_max_db"] == pytest.approx(-27.5168016)
-    assert view == "extracted"
 
 
 def test_temperatures_run_from_cold_to_hot():
@@ -53,3 +52,14 @@ def test_a_missing_file_and_a_wrong_header_fail(tmp_path):
     wrong.write_text("name,value\ns21,13\n")
     with pytest.raises(MeasurementError, match="columns"):
         sweep.read_values(wrong, "tt", [-40, 105])
+
+
+def test_the_core_view_follows_the_layout_key(tmp_path, monkeypatch):
+    monkeypatch.setattr(values, "ROOT", tmp_path)
+    (tmp_path / "drawn.toml").write_text('[[cell]]\nname = "lna_core"\nlayout = "build/gds/lna_core.gds"\n')
+    (tmp_path / "plain.toml").write_text('[[cell]]\nname = "lna_core"\nschematic = ["cells/lna_core.sp"]\n')
+    (tmp_path / "none.toml").write_text('[[cell]]\nname = "cgm_ref"\n')
+    assert values.core_view("drawn.toml") == "extracted core"
+    assert values.core_view("plain.toml") == "schematic"
+    with pytest.raises(MeasurementError, match="no lna_core"):
+        values.core_view("none.toml")
