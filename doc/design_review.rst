@@ -3,10 +3,11 @@ Design review
 
 Before design work, concrete cases were worked through the plan by hand
 (headroom, range, stability and start-up at the worst corner, and the budgets).
-A second reading of the plan added one more case (R2.1). The table keeps each
-case that held for the plan, its severity, the fix, what covers it now, and its
-state. Figures are from the runs named in the last column, all
-on 2026-12-24 with every block on its schematic.
+A second reading of the plan added R2.1, and a review of the first circuit added
+R3.1 to R3.5. The table keeps each case that held, its severity, the fix, what
+covers it now, and its state. Figures are from the runs named in the last
+column, all on 2026-12-24. Rows that name the extracted core simulate the
+netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -31,27 +32,28 @@ on 2026-12-24 with every block on its schematic.
      - high
      - The current is fixed first (6.0 mA) and ``make sizing`` sweeps the width
        with Lg and its loss re-derived at each width.
-     - ``doc/runs/sizing.txt``: Ropt falls from 106 ohm at 200 um to 74 ohm at
-       400 um, and no input match exists from 450 um on. The chosen 300 um has
-       Ropt 81.5 ohm. Open (pending: sizing-ropt). The fit is tested in
-       ``tests/test_noiseparams.py``.
+     - Three recorded attempts (``doc/failures/ropt-through-lg.rst``): width
+       at 6.0 mA, then width and current up to 7.06 and 7.82 mA, the ceilings
+       that the power row's worst sample allows. Ropt at the built 300 um is
+       81.5 ohm (default view) and 107.3 ohm (``pre_layout=0``), and the whole
+       amplifier seen from rfin gives 81.2 ohm on the schematic and 76.2 ohm on
+       the extracted core (``doc/runs/sizing_final.txt``). Open (pending:
+       sizing-ropt). The fit is tested in ``tests/test_noiseparams.py``.
    * - DR3
      - Lg and Ls from Cgs alone ignore Cgd's Miller factor. S11 reads -4.3 dB.
      - high
      - Ls and Lg are solved from the simulated input impedance of the whole
        amplifier, M1 and M2 together at bias (``make sizing``, last step).
-     - The s11 row at every corner: -24.0 dB worst, at ss_hot. Met on the
-       schematic.
+     - The s11 row at every corner: -18.26 dB worst (ff_cold) on the extracted
+       core (``doc/runs/signoff_hemla.txt``).
    * - DR4
      - ``pre_layout=0`` removes about a third of M1's Cgs, and S11 reads -7 to
        -9 dB on the extracted core.
      - high
-     - Lg and Ls are re-derived on the extracted core. A Cex was tried in
-       ``make sizing`` and not fitted (see the note on Ropt).
-     - ``doc/runs/views_tt.txt`` and ``views_ss_hot.txt``: S11 is -10.7 and
-       -10.2 dB at pre_layout=0 with Lg at 2.5 nH. With 2.8 nH both views hold
-       -13.5 dB or better (``views_*_lg2n8.txt``). Open until the core is drawn
-       (pending: s11-extracted).
+     - Lg and Ls are re-derived on the extracted core through ``signoff sim``
+       (``python3 -m hemla.coils``). Lg 2.5 nH and Ls 0.5 nH hold both views.
+     - ``doc/runs/coils.txt``: S11 is -18.45 dB or better on the extracted core
+       and -19.25 dB or better on the schematic at every corner. Closed.
    * - DR5
      - The bond wire and the vdd decap resonate with a Q near 18, and a coarse
        sweep steps over the dip in K.
@@ -59,8 +61,10 @@ on 2026-12-24 with every block on its schematic.
      - The decap has a damped branch (30 pF behind its rppd) beside 10 pF
        undamped. K and Delta are taken on steps of at most 1 % (240 points a
        decade, checked by ``hemla.sparams.check_steps``).
-     - The rollett_k and rollett_delta rows at every corner: K at least 2.09
-       (ff_hot), \|Delta\| at most 0.9971. Met on the schematic.
+     - The rollett_k and rollett_delta rows at every corner, on the extracted
+       core: K at least 1.33 (ff_cold), \|Delta\| at most 0.9971. The drawn
+       pair's drain coupling needed a damped cascode gate first
+       (``doc/failures/cascode-colpitts.rst``).
    * - DR6
      - A slow ramp starts the reference through junction currents, so a dead
        start-up passes.
@@ -74,18 +78,25 @@ on 2026-12-24 with every block on its schematic.
        velocity saturation add up to more than 2 dB of S21 drift.
      - high
      - Q = 10 at every temperature, a cascoded replica, and a reference whose
-       unit device is M1 at its length and current density.
-     - The s21_drift row: 0.39 dB worst (ff_hot). ``make sweep-temp``
-       (``doc/runs/sweep_temp_tt.txt``): S21 from 13.46 to 13.16 dB.
+       unit device has M1's W/L and current density. Its length is 1.04 um,
+       not M1's 0.13 um, because the short pair set most of the core current's
+       spread (``doc/failures/core-current-spread.rst``).
+     - The s21_drift row on the extracted core: 0.51 dB worst (ss_hot). ``make sweep-temp``
+       on the extracted core at tt (``doc/runs/sweep_temp_tt_extracted.txt``):
+       S21 from 12.12 dB at -40 C to 12.55 dB between 70 and 85 C.
    * - DR8
      - Constant gm makes Vov largest when hot, so M1 can leave saturation at
        ss_hot.
      - medium
      - Headroom is read from the operating point at ss_hot, at ff with 1.08 V
        and 105 C, and at ss_cold for the reference.
-     - ``doc/runs/oppoint_*.txt``: every transistor but the start-up switches
-       is above Vdsat. M1 has 1.69 Vdsat at ss_hot and 1.26 Vdsat at the
-       crossing, short of the plan's 2 (pending: headroom-m1).
+     - ``doc/runs/corner_ss_hot.txt`` and ``crossing_*.txt``: M1 has 1.51
+       Vdsat at ss_hot and 1.15 Vdsat at ff, 1.08 V, 105 C, short of the plan's
+       2, where gm is 67.9 mS and gds 8.2 mS against 60.2 and 4.2 mS at tt.
+       Every row keeps its margin there (S21 11.93 dB, NF 2.07 dB, S11
+       -19.5 dB, schematic). Open (pending: headroom-m1). Mbc sits at 0.87
+       Vdsat at ff, wcs, -40 C with the mirror ratio intact (pending:
+       crossing-mbc).
    * - DR9
      - A slip in the feed moves no figure of the model, and a slip in M1 moves
        the model and the bench together.
@@ -107,5 +118,52 @@ on 2026-12-24 with every block on its schematic.
      - 10 pF undamped holds Ld's supply end, and the damped branch (30 pF) stays
        beside it.
      - The own row s21_budget (at least 11 dB, the plan's worst-corner budget)
-       and the [[fault]] ``decap_damped_only``, which that row catches at
-       ss_hot.
+       and the [[fault]] ``decap_damped_only``, which that row catches on the
+       extracted core at all five corners (9.21 dB at ss_cold,
+       ``doc/runs/signoff_hemla.txt``).
+   * - R3.1
+     - The model would take M1's noise parameters from the sizing fit, which
+       already holds Lg, Ls and M2, and cascade them again: 0.5 to 0.6 dB high
+       at ss_hot.
+     - high
+     - The model fits its own device block (the core between gate and source,
+       biased by its mirror at the corner) and cascades only what lies outside.
+     - Comes with the model: its cascade test and the model_nf_agreement row
+       (pending: model).
+   * - R3.2
+     - Once the core is drawn, a fault planted in its schematic alone moves
+       nothing, because every bench simulates the extracted netlist.
+     - high
+     - A fault inside the drawn core patches ``cells/lna_core.sp`` and
+       ``layout/lna_core.py`` together and is rebuilt by ``make layout``.
+     - ``decap_damped_only`` (cell and layout, LVS still matches, s21_budget
+       at 9.21 dB at ss_cold in the fault run) and
+       ``replica_finger_missing`` (layout only, caught by LVS in
+       ``signoff/lna_core.toml``). Both are [[fault]] entries that signoff
+       plants in a copy.
+   * - R3.3
+     - The coil search of ``make sizing`` ran its own decks on the schematic,
+       so on the drawn core it would return the schematic's coils.
+     - high
+     - The search runs through ``signoff sim ... sp --at lgate=... --at
+       lsource=...``, which simulates the extracted core (``hemla/coils.py``,
+       also the last step of ``make sizing``).
+     - ``doc/runs/coils.txt`` with both views at every corner, and the s11 row
+       on the extracted core.
+   * - R3.4
+     - The two-tone check of the model's IIP3 skipped ss_cold, where the
+       constant-gm bias gives the least current per gm.
+     - medium
+     - The recorded two-tone run covers tt, ss_hot and ss_cold.
+     - Comes with the model (pending: model).
+   * - R3.5
+     - Ropt was sized on the default device view, while every binding row
+       runs on the extracted core at ``pre_layout=0``.
+     - medium
+     - The sizing runs on both device views, and the whole amplifier is fitted
+       on the schematic and on the extracted core.
+     - ``doc/runs/sizing_long_pair.txt`` and ``sizing_long_pair_prelayout0.txt``
+       (81.5 and 107.3 ohm at 300 um), ``doc/runs/sizing_final.txt`` (81.2 ohm
+       on the schematic, 76.2 ohm on the extracted core). Extraction adds
+       wiring and coupling to the gate and source that ``pre_layout=0`` alone
+       leaves out, so the extracted figure sits below both device views.

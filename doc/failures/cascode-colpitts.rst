@@ -26,5 +26,5 @@ Fix
 so that M2's gate sees a resistive ground at RF. In scratch runs on the
 extracted ss_cold netlist, 3, 5, 10 and 40 ohm gave K of 1.40, 1.53, 1.55 and
 1.14. The 5 ohm value costs 0.06 dB of NF and 0.1 dB of S21 at tt. With the
-final coils and output match, K is at least 1.29 at every corner on the
+final coils and output match, K is at least 1.33 at every corner on the
 extracted core (``doc/runs/signoff_hemla.txt``).

@@ -2,9 +2,11 @@ Recorded runs
 =============
 
 These runs are made outside CI. Each file starts with the command that made it
-and the date. All of them simulate the schematic. The first line also names the
-state of the cells that a run used, because the core lost its wire-load
-estimates once it was drawn.
+and the date. The first line also names the state of the cells that a run used
+and whether lna_core was simulated from its schematic or extracted from the
+drawn core. Runs through ``signoff sim`` or ``signoff run`` use the extracted
+core unless they say ``--schematic``. The others use the project's own decks
+on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -73,3 +75,20 @@ estimates once it was drawn.
    * - ``crossing_ff_1v08_hot_short_pair.txt``, ``corner_ss_hot_short_pair.txt``
      - the same with ``--source`` on a copy with the 0.13 um reference pair
      - M1's headroom and the rows before the reference pair was lengthened
+   * - ``coils.txt``
+     - ``python3 -m hemla.coils``
+     - Lg and Ls for Zin = 50 ohm at 5.25 GHz on the extracted core, then S11,
+       S21 and S22 on both views at every corner, for that point and for the
+       coils in ``cells/lna.sp``
+   * - ``sizing_final.txt``
+     - ``make sizing`` (tt)
+     - The width and current sweep, the whole amplifier's noise parameters at
+       rfin on the schematic and the extracted core, and the coils on the
+       extracted core
+   * - ``sweep_temp_tt_extracted.txt``
+     - ``make sweep-temp`` (tt)
+     - NF, S21 and S11 in 5 C steps from -40 to 105 C on the extracted core
+   * - ``signoff_hemla.txt``, ``signoff_lna_core.txt``
+     - ``signoff run signoff/hemla.toml`` and ``signoff/lna_core.toml``
+     - The sign-off runs behind the README's results, with each row's worst
+       corner and the faults

@@ -4,7 +4,7 @@ Hemla is a low-noise amplifier for the 5.15 to 5.35 GHz band on IHP SG13G2, buil
 
 ```
 rfin -|pad+ESD|- Cin - Lg -+- gate - M1 - M2 -+- drain - out_match -|pad+ESD|- rfout
-                           |        |   (vcas)  |          (Cs, Cp)
+                           |        |   (vcas)  |          (Cs)
                        rppd feed    Ls          Ld to vdd
                            |        |
                       bias_mirror  vss
@@ -12,59 +12,78 @@ rfin -|pad+ESD|- Cin - Lg -+- gate - M1 - M2 -+- drain - out_match -|pad+ESD|- r
                         cgm_ref (constant gm, start-up)
 ```
 
-Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz (`models/coil.sp`). The pads with the kit's 2 kV ESD diodes (`models/pad.sp`), the 50 ohm ports and the 1 nH, 0.5 ohm supply bond wire belong to the testbenches.
+Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz (`models/coil.sp`), with Lg 2.5 nH, Ls 0.5 nH and Ld 2 nH. The pads with the kit's 2 kV ESD diodes (`models/pad.sp`), the 50 ohm ports and the 1 nH, 0.5 ohm supply bond wire belong to the testbenches.
+
+The core (`lna_core`: the cascode pair, the bias mirror, the vcas stack, Cin and the supply decoupling) is drawn by `layout/lna_core.py` and extracted by signoff, and every testbench simulates the extracted netlist. The reference and the output match are simulated from their schematics, with wire-load estimates.
+
+![The drawn core, 243 by 208 um](doc/lna_core.png)
+
+M1 and M2 lie side by side in the middle, with the replica mirror and its dummy at M1's end on the left and the vcas stack on the right. Cin is at the lower left, Cbias to the left of the pair and Ccas to its right, and the supply decap (eight 5 pF units, six of them behind the rppd snubber) fills the top.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-24 on this checkout, with every block simulated from its schematic (transistors with wire-load estimates, no layout yet). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the five corners, or of the 20 mismatch samples where the row has samples.
+Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-24 on this checkout (`doc/runs/signoff_hemla.txt`), with lna_core extracted from its layout and cgm_ref and out_match from their schematics. signoff labels such rows "met on the schematic", because two blocks of each bench have no layout yet. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the five corners, or of the 20 mismatch samples where the row has samples.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-| S21 across the band | at least 9 dB | 13.39 dB | 12.31 dB | ss_hot |
-| NF at 5.25 GHz, 290 K source | at most 4.0 dB | 1.68 dB | 2.21 dB | ss_hot |
-| S11 across the band | at most -10 dB | -29.8 dB | -24.0 dB | ss_hot |
-| S21 change from -40 to 105 C | at most 2 dB | 0.31 dB | 0.39 dB | ff_hot |
-| Supply power (mismatch, 20 samples) | at most 10 mW | 7.33 mW nominal | 8.50 mW | tt sample 6 |
+| S21 across the band | at least 9 dB | 12.47 dB | 11.60 dB | ss_cold |
+| NF at 5.25 GHz, 290 K source | at most 4.0 dB | 1.84 dB | 2.30 dB | ss_hot |
+| S11 across the band | at most -10 dB | -19.5 dB | -18.3 dB | ff_cold |
+| S21 change from -40 to 105 C | at most 2 dB | 0.47 dB | 0.51 dB | ss_hot |
+| Supply power (mismatch, 20 samples) | at most 10 mW | 7.17 mW nominal | 7.76 mW | tt sample 10 |
 | IIP3 (model) | at least -12 dBm | not built | | |
-| NF at typical (stretch) | at most 3.0 dB | 1.68 dB | | tt |
-| S22 across the band (stretch) | at most -10 dB | -15.8 dB | -10.6 dB | ss_cold |
-| Tone gain at typical | at least 9 dB | 13.45 dB | | tt |
-| Tone gain, every corner | at least 9 dB | 13.45 dB | 12.43 dB | ss_hot |
-| Rollett K, 0.1 to 20 GHz | at least 1 | 2.40 | 2.09 | ff_hot |
+| NF at typical (stretch) | at most 3.0 dB | 1.84 dB | | tt |
+| S22 across the band (stretch) | at most -10 dB | -19.6 dB | -11.8 dB | ff_cold |
+| Tone gain at typical | at least 9 dB | 12.51 dB | | tt |
+| Tone gain, every corner | at least 9 dB | 12.51 dB | 11.70 dB | ss_cold |
+| Rollett K, 0.1 to 20 GHz | at least 1 | 1.43 | 1.33 | ff_cold |
 | Rollett \|Delta\|, 0.1 to 20 GHz | at most 1 | 0.9970 | 0.9971 | ss_hot |
-| Supply current after start-up | at least 2.5 mA | 6.11 mA | 4.08 mA | ss_cold |
-| Start-up time on a 10 us ramp | at most 20 us | 9.43 us | 9.53 us | ss_cold |
-| Start-up current, mismatch | at least 2.5 mA | | 5.50 mA | tt sample 20 |
+| Supply current after start-up | at least 2.5 mA | 5.97 mA | 3.74 mA | ss_cold |
+| Start-up time on a 10 us ramp | at most 20 us | 9.07 us | 9.24 us | ss_cold |
+| Start-up current, mismatch | at least 2.5 mA | | 5.54 mA | tt sample 5 |
 | Model NF against transistors | at most 0.3 dB | not built | | |
-| S21 against the plan's 11 dB budget (own row) | at least 11 dB | 13.39 dB | 12.31 dB | ss_hot |
+| S21 against the plan's 11 dB budget (own row) | at least 11 dB | 12.47 dB | 11.60 dB | ss_cold |
 
-The nominal supply power (7.33 mW) is from `signoff sim signoff/hemla.toml startup --corner tt --samples 0` on the same day. |Delta| peaks at 0.1 GHz, where Cin and Cs block both ports and S11 and S22 approach 1.
+The nominal supply power (7.17 mW) is from `make typ` (`signoff sim signoff/hemla.toml sp noise startup --corner tt --samples 0`, extracted core) on the same day. |Delta| peaks at 0.1 GHz, where Cin and Cs block both ports and S11 and S22 approach 1.
 
-Only SIGNOFF PASS is signed off. The last line of `signoff run` is SIGNOFF OPEN today, because the rows and parts listed in `signoff/pending` are not built or not met yet: the model with its IIP3 and agreement rows, the drawn core, and the design targets recorded there.
+`signoff run signoff/lna_core.toml` (`doc/runs/signoff_lna_core.txt`) passes DRC with no errors, matches LVS, extracts 509 fF of wiring on 50,679 um2, and catches the layout fault. Its one row, NF on the extracted core, reads 2.30 dB worst (ss_hot) against 4.0 dB, but the analog configuration does not count it while cgm_ref and out_match, which its testbench simulates around the core, have no layout.
+
+Only SIGNOFF PASS is signed off. The last line of both sign-off runs is SIGNOFF OPEN today, because the rows and parts listed in `signoff/pending` are not built or not met yet: the model with its IIP3 and agreement rows, the noise row of the drawn core, and the design targets recorded there.
 
 ## Getting started
 
-You need the `signoff` command, which is the project's sign-off tool, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy and pytest (`requirements.txt`). On a fresh machine two commands do all the work:
+You need the `signoff` command, which is the project's sign-off tool, ngspice 45, KLayout with its Python support, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest and the klayout module (`requirements.txt`). On a fresh machine two commands do all the work:
 
 ```
-make typ      # S-parameters, noise and supply current of the whole amplifier at tt
-make check    # the tests of hemla/, then signoff on each configuration in signoff/
+make typ      # draws the core, then S-parameters, noise and supply current of the whole amplifier at tt
+make check    # the tests, the layout rules, then signoff on each configuration in signoff/
 ```
 
-`make check` prints `signoff/pending` after the sign-off runs. CI runs `.ci/run`, which installs what is missing and then calls `make check`.
+`make check` prints `signoff/pending` after the sign-off runs. CI runs `.ci/run`, which installs what is missing and then calls `make check`. Neither the specification nor this amplifier has logic, so there is no logic testbench and no OpenROAD flow.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make sizing` | Sweeps M1's width at the fixed 6.0 mA core current, fits Fmin, Rn and Zopt through the lossy Lg from .noise at seven source impedances, and prints the width. Then it solves Ls and Lg for Zin = 50 ohm in the whole amplifier. |
-| `make typ` | Runs the sp, noise and startup testbenches at tt and prints their figures. |
+| `make sizing` | Sweeps M1's width and the core current (up to what the power row's worst mismatch sample allows), fits Fmin, Rn and Zopt through the lossy Lg from .noise at seven source impedances, and prints the width. It then fits the whole amplifier at rfin on the schematic and on the extracted core, and solves Ls and Lg for Zin = 50 ohm through `signoff sim`. |
+| `make typ` | Runs the sp, noise and startup testbenches at tt through `signoff sim` and prints their figures. |
 | `make corners` | The same at ss_hot, ss_cold, ff_hot and ff_cold, with Rollett K and \|Delta\| and the start-up. |
-| `make sweep-temp` | NF and S21 in 5 C steps from -40 to 105 C at tt. |
+| `make sweep-temp` | NF, S21 and S11 in 5 C steps from -40 to 105 C at tt, through `signoff sim --at temp=...`. |
+| `make layout` | Draws the core into `build/gds/lna_core.gds` with the kit's PCells and writes its picture to `doc/lna_core.png`. |
+| `make rules` | Measures LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2 on the drawn core (`layout/rules.py`). |
 | `make test` | pytest on `tests/`. |
-| `make check` | `make test`, then `signoff run` on every configuration in `signoff/`. |
+| `make check` | `make test`, `make rules`, then `signoff run` on every configuration in `signoff/`. |
 
-Two more scripts record design runs: `python3 -m hemla.views` compares the default and `pre_layout=0` views of M1 and M2, and `python3 -m hemla.oppoint --corner ss_hot` prints Vds and Vdsat of every transistor. Their recorded outputs are in `doc/runs/`.
+`make typ`, `make corners` and `make sweep-temp` simulate exactly what signoff simulates, so lna_core is its extracted netlist there. Set `JOBS` to run more simulations at once (default 2).
+
+More scripts record design runs, and their outputs are in `doc/runs/`:
+
+| Command | What it records |
+|---|---|
+| `python3 -m hemla.coils` | Lg and Ls for Zin = 50 ohm at 5.25 GHz on the extracted core, then S11, S21 and S22 on both views at every corner |
+| `python3 -m hemla.crossings NAME` | Operating points, S-parameters, noise and start-up at a crossing of process, passives, supply and temperature |
+| `python3 -m hemla.oppoint --corner ss_hot` | Id, Vgs, Vds, Vdsat, gm and gds of every transistor on the schematic |
+| `python3 -m hemla.views` | S11, S21 and NF with M1 and M2 in the default and `pre_layout=0` views |
 
 ## Layout of the repository
 
@@ -74,6 +93,7 @@ Two more scripts record design runs: `python3 -m hemla.views` compares the defau
 | `models/` | The coil and pad models used by the testbenches |
 | `benches/` | ngspice testbenches: `sp`, `noise`, `drift`, `tone`, `startup` |
 | `hemla/` | Measurement code (reading ngspice output, S-parameters, Rollett K, NF, tone DFT, IIP3, noise-parameter fit) and the design scripts |
+| `layout/` | The core's layout script and the rule script |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The design review table, the recorded runs and the notes on design failures |
+| `doc/` | The design review table, the recorded runs, the notes on design failures and the picture of the drawn core |
