@@ -52,6 +52,16 @@ XLg input gate vss coil l={{lg}}
 """
 
 
+def source_reactance(impedance, node):
+    """The ideal, noiseless element that gives the source its reactance at 5.25 GHz, from node tuned to node."""
+    reactance = impedance.imag
+    if reactance > 0:
+        return f"Lsource tuned {node} {reactance / OMEGA}"
+    if reactance < 0:
+        return f"Csource tuned {node} {-1 / (OMEGA * reactance)}"
+    return f"Rsource0 tuned {node} 1e-6 noisy=0"
+
+
 class Stage:
     """One width and core current of M1 in one device view, simulated at one corner."""
 
@@ -113,13 +123,7 @@ print resistance reactance
 
         ngspice 45 reads a resistor's temp as an offset from TNOM for its noise, so temp=-10.15 is 290 K.
         """
-        reactance = impedance.imag
-        if reactance > 0:
-            element = f"Lsource tuned input {reactance / OMEGA}"
-        elif reactance < 0:
-            element = f"Csource tuned input {-1 / (OMEGA * reactance)}"
-        else:
-            element = "Rsource0 tuned input 1e-6 noisy=0"
+        element = source_reactance(impedance, "input")
         # Hold the gate bias through an ideal choke, so a series capacitor in the source does not float it
         source = f"""Vbias bias 0 {self.gate}
 Lchoke bias input 10
@@ -273,13 +277,7 @@ def amplifier_noise_factor(corner, folder, impedance, extracted=None):
     The reactance is ideal and so noiseless. An extracted lna_core is included first, since ngspice keeps a
     subcircuit's first definition and cells/lna.sp includes the schematic after it.
     """
-    reactance = impedance.imag
-    if reactance > 0:
-        element = f"Lsource tuned rfin {reactance / OMEGA}"
-    elif reactance < 0:
-        element = f"Csource tuned rfin {-1 / (OMEGA * reactance)}"
-    else:
-        element = "Rsource0 tuned rfin 1e-6 noisy=0"
+    element = source_reactance(impedance, "rfin")
     body = (f".include {Path(extracted).resolve()}\n" if extracted else "") + f""".include {runner.ROOT}/cells/lna.sp
 .include {runner.ROOT}/models/pad.sp
 .param vdd=1.2

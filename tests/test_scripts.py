@@ -217,3 +217,15 @@ def test_sizing_spread_reports_the_ceiling(tmp_path, capsys):
         "startup_mismatch,tt sample 1,6.0,mA,schematic", "startup_mismatch,tt sample 2,6.2,mA,schematic"])
     assert sizing.main(["--power-run", str(path), "--spread"]) == 0
     assert "Highest core current 7.50 mA" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("impedance, word, value", [(50 + 30j, "Lsource", 30 / sizing.OMEGA),
+                                                    (50 - 30j, "Csource", 1 / (30 * sizing.OMEGA))])
+def test_source_reactance_takes_the_sign_of_the_reactance(impedance, word, value):
+    name, plus, minus, size = sizing.source_reactance(impedance, "rfin").split()
+    assert (name, plus, minus) == (word, "tuned", "rfin")
+    assert float(size) == pytest.approx(value)
+
+
+def test_a_real_source_gets_a_noiseless_short():
+    assert sizing.source_reactance(50, "input") == "Rsource0 tuned input 1e-6 noisy=0"
