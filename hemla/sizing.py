@@ -1,7 +1,6 @@
 """Input device sizing for simultaneous noise and input match"""
 
 import argparse
-import csv
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hemla import coils, noise, noiseparams, runner
+from hemla import coils, noise, noiseparams, runner, values
 from hemla.ngspice import MeasurementError, read_log, read_wrdata
 
 FREQUENCY = 5.25e9
@@ -335,27 +334,15 @@ def amplifier_parameters(corner, folder):
 
 def power_samples(path):
     """Supply power and start-up current of each sample in the values.csv of a signoff sim mismatch run."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
     found = {"power": [], "startup_mismatch": []}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MeasurementError(f"{path} has no row, where and value columns")
-        for line in reader:
-            if line["row"] not in found:
-                continue
-            if "sample" not in (line["where"] or ""):
-                raise MeasurementError(f"{path}: {line['row']} at {line['where']!r} is not a mismatch sample")
-            try:
-                found[line["row"]].append(float(line["value"]))
-            except (TypeError, ValueError):
-                raise MeasurementError(f"{path}: {line['row']} at {line['where']} is not a number: {line['value']!r}")
-    for name, values in found.items():
-        if len(values) < 2:
-            raise MeasurementError(f"{path} holds {len(values)} samples of {name}, at least 2 are needed")
-    return {name: np.array(values) for name, values in found.items()}
+    for row, where, value in values.read_rows(path, found):
+        if "sample" not in where:
+            raise MeasurementError(f"{path}: {row} at {where!r} is not a mismatch sample")
+        found[row].append(value)
+    for name, samples in found.items():
+        if len(samples) < 2:
+            raise MeasurementError(f"{path} holds {len(samples)} samples of {name}, at least 2 are needed")
+    return {name: np.array(samples) for name, samples in found.items()}
 
 
 def statistics(values):

@@ -10,12 +10,12 @@ from hemla.runner import ROOT
 COLUMNS = {"row", "where", "value"}
 
 
-def read_values(path, rows):
-    """{where: {row: value}} for the named rows."""
+def read_rows(path, rows):
+    """(row, where, value) of every line of the named rows, in the file's order; a row may repeat at one place."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
-    table = {}
+    found = []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if not reader.fieldnames or not COLUMNS <= set(reader.fieldnames):
@@ -27,7 +27,15 @@ def read_values(path, rows):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise MeasurementError(f"{path}: {line['row']} at {line['where']} is not a number: {line['value']!r}")
-            table.setdefault(line["where"], {})[line["row"]] = value
+            found.append((line["row"], line["where"] or "", value))
+    return found
+
+
+def read_values(path, rows):
+    """{where: {row: value}} for the named rows."""
+    table = {}
+    for row, where, value in read_rows(path, rows):
+        table.setdefault(where, {})[row] = value
     return table
 
 
