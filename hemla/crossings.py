@@ -78,15 +78,6 @@ def margin(spec, value):
     raise MeasurementError(f"row {spec['name']} has no bound")
 
 
-def start_currents(folder):
-    """Both idd_ma prints of the startup bench: the ramp run, then the release from zero current."""
-    text = (Path(folder) / "run.log").read_text()
-    found = [float(value) for value in re.findall(r"(?m)^idd_ma\s*=\s*(\S+)", text)]
-    if len(found) != 2:
-        raise MeasurementError(f"{folder}/run.log holds {len(found)} idd_ma values, expected the ramp's and the release's")
-    return found
-
-
 def run(name, folder, source=runner.ROOT):
     """Operating point, sp, noise and startup at one crossing; return the binding rows that it misses."""
     corner = corner_of(name)
@@ -102,11 +93,14 @@ def run(name, folder, source=runner.ROOT):
     print("\n".join(oppoint.table(oppoint.operating_point(corner, folder / "oppoint", root))), flush=True)
 
     # Run the benches
-    figures = {}
+    figures, starts = {}, []
     for bench in BENCHES:
         print(f"Running {bench}", flush=True)
-        figures |= {f"{bench}.{figure}": value for figure, value in run_bench(bench, corner, folder / bench, root=root)}
-    ramp, release = start_currents(folder / "startup")
+        for figure, value in run_bench(bench, corner, folder / bench, root=root):
+            figures[f"{bench}.{figure}"] = value
+            if f"{bench}.{figure}" == "startup.idd_ma":
+                starts.append(value)
+    ramp, release = starts
     print(f"Figures: S21 {figures['sp.s21_min_db']:.2f} dB, S11 {figures['sp.s11_max_db']:.2f} dB, "
           f"S22 {figures['sp.s22_max_db']:.2f} dB, K {figures['sp.k_min']:.3f}, |Delta| {figures['sp.delta_max']:.4f}, "
           f"NF {figures['noise.nf_db']:.2f} dB, idd {ramp:.3f} mA after the ramp and {release:.3f} mA after release, "

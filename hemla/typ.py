@@ -1,9 +1,10 @@
 """Project benches through the own runner, for the design scripts"""
 
+import re
 from pathlib import Path
 
 from hemla import post, runner
-from hemla.ngspice import read_log
+from hemla.ngspice import MeasurementError, read_log
 
 BENCHES = {"sp": post.sp, "noise": post.noise_bench, "startup": None}
 
@@ -14,4 +15,15 @@ def run_bench(name, corner, folder, temp=None, params=(), root=runner.ROOT):
     runner.run(folder, name, runner.body_of(deck, root), corner, temp=temp, params=params)
     if BENCHES.get(name):
         return BENCHES[name](Path(folder))
-    return list(read_log(Path(folder) / "run.log", ["idd_ma", "settle_us", "power_mw"]).items())
+    ramp, release = start_currents(folder)
+    found = read_log(Path(folder) / "run.log", ["settle_us", "power_mw"])
+    return [("idd_ma", ramp), ("idd_ma", release), *((figure, value) for figure, value in found.items() if figure != "idd_ma")]
+
+
+def start_currents(folder):
+    """Both idd_ma prints of the startup bench: the ramp run, then the release from zero current."""
+    text = (Path(folder) / "run.log").read_text()
+    found = [float(value) for value in re.findall(r"(?m)^idd_ma\s*=\s*(\S+)", text)]
+    if len(found) != 2:
+        raise MeasurementError(f"{folder}/run.log holds {len(found)} idd_ma values, expected the ramp's and the release's")
+    return found

@@ -2,7 +2,7 @@
 
 import pytest
 
-from hemla import crossings, oppoint, runner, sizing, views
+from hemla import crossings, oppoint, runner, sizing, typ, views
 from hemla.ngspice import MeasurementError
 
 
@@ -177,10 +177,10 @@ def test_margin_in_both_directions(spec, value, expected):
 
 def test_start_currents_need_both_runs(tmp_path):
     (tmp_path / "run.log").write_text("idd_ma = 6.1\nsettle_us = 9.4\nidd_ma = 6.2\n")
-    assert crossings.start_currents(tmp_path) == [6.1, 6.2]
+    assert typ.start_currents(tmp_path) == [6.1, 6.2]
     (tmp_path / "run.log").write_text("idd_ma = 6.1\nsettle_us = 9.4\n")
     with pytest.raises(MeasurementError):
-        crossings.start_currents(tmp_path)
+        typ.start_currents(tmp_path)
 
 
 def test_operating_point_table_flags_triode():
