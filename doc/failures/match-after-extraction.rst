@@ -4,9 +4,11 @@ The input and output matches move once the core is extracted
 Seen
 ----
 With the schematic's coils (Lg 2.5 nH, Ls 0.38 nH) and output match (Cs 294 fF,
-Cp 30 fF), the extracted core read Zin = 41.6 + j14.4 ohm at 5.25 GHz and tt,
-S22 of -7.6 dB at ss_hot and S21 of 11.46 dB at ss_hot, 0.46 dB above the plan's
-worst-corner budget of 11 dB (``signoff sim``, extracted core, 2026-12-24).
+Cp 30 fF), and the damped cascode gate in place, the extracted core read S22 of
+-7.6 dB and S21 of 11.46 dB at ss_hot, 0.46 dB above the plan's worst-corner
+budget of 11 dB (``signoff sim signoff/hemla.toml sp noise --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold``, extracted core, 2026-12-24). Zin at
+5.25 GHz and tt was 41.6 + j14.4 ohm (first step of ``doc/runs/coils.txt``).
 
 Cause
 -----
