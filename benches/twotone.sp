@@ -1,0 +1,39 @@
+Hemla two tones through the whole amplifier
+.include $ROOT/cells/lna.sp
+.include $ROOT/models/pad.sp
+.param vdd=1.2
+
+* Tones, power per tone, settling time and analysis window
+* The window holds whole cycles of both tones and of 2 f1 - f2 and 2 f2 - f1 (209, 211, 207 and 213 in 40 ns).
+.param f1=5.225G f2=5.275G pin=-30 settle=100n window=40n
+.param emf={sqrt(8 * 50 * 1m * pwr(10, pin / 10))}
+.csparam stop={settle + window}
+* Keep points from a little ahead of the window, since the first point kept can fall after tstart
+.csparam start={settle - 0.1n}
+
+* Supply through the bond wire
+Vsupply supply 0 {vdd}
+Lbond supply bond 1n
+Rbond bond vdd 0.5
+
+* Pads and amplifier
+Xpadin rfin vdd 0 pad
+Xpadout rfout vdd 0 pad
+Xdut rfin rfout vdd 0 lna
+
+* Two tones, each pin dBm available from 50 ohm
+Vtone1 tone1 0 dc 0 sin(0 {emf} {f1})
+Vtone2 src tone1 dc 0 sin(0 {emf} {f2})
+Rsource src rfin 50
+Rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save src rfout
+* Cap the step at 2 ps, about 95 points a cycle. From -35 dBm a tone up, a 1 ps cap or reltol=1e-5 moves IM3 by
+* less than 0.15 dB. At -40 dBm IM3 scatters by 0.7 dB between such settings, so the products sink into the
+* simulator's own error there.
+tran 1p $&stop $&start 2p
+wrdata twotone.txt v(src) v(rfout)
+.endc
