@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sizing typ corners sweep-temp layout rules check test signoff clean
+.PHONY: sizing typ corners sweep-temp model datasheet twotone layout rules check test signoff clean
 
 sizing: layout
 	$(PYTHON) -m hemla.sizing
@@ -15,6 +15,17 @@ typ: layout
 
 corners: layout
 	signoff sim signoff/hemla.toml sp noise startup --corner ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j $(JOBS) --out build/corners
+
+model: layout
+	signoff sim signoff/hemla.toml model --corner tt --samples 0 -j 1 --out build/model-run
+	$(PYTHON) -m hemla.model --from build/model-run/spec/model/tt --folder build/model --budget --json build/model/model.json
+
+datasheet: layout model
+	$(PYTHON) -m hemla.datasheet --jobs $(JOBS)
+
+twotone: layout
+	signoff sim signoff/hemla.toml model --corner tt,ss_hot,ss_cold --samples 0 -j $(JOBS) --out build/twotone-model
+	$(PYTHON) -m hemla.twotone build/twotone-model/spec/values.csv --jobs $(JOBS)
 
 sweep-temp: layout
 	$(PYTHON) -m hemla.sweep --corner tt --cores $(JOBS)

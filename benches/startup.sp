@@ -27,6 +27,7 @@ Rheld_load held_out 0 50
 .control
 save i(vramp) i(vheld) ramp_supply
 tran 5n 30u
+wrdata startup_current.txt i(vramp)
 
 * Supply current 20 us after each start
 meas tran ramp_current_a find i(vramp) at=30u
