@@ -25,8 +25,10 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - high
      - The model cascades every noise source of the bench at the die
        temperature. The rppd feed is 20 kohm (``bias_mirror``).
-     - The feed is built. The model, the model_nf_agreement row and the test of
-       its cascade are pending (``signoff/pending``: model).
+     - The model_nf_agreement row at every corner: 0.0025 dB worst (ss_hot) on
+       the extracted core (``doc/runs/model_corners.txt``). The cascade is
+       tested on a matched pad, by Friis and on a lossless element
+       (``tests/test_twoport.py``). Closed.
    * - DR2
      - Ropt = 50 ohm through the lossy Lg needs 12 to 17 mA at a Cgs of 250 fF.
      - high
@@ -103,7 +105,12 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - medium
      - The model fault is a slip in the core current or the feed that moves
        model.iip3_dbm or both noise figures past a row.
-     - Pending with the model (pending: model-fault).
+     - The [[fault]] ``core_current_tenth`` (the reference's output mirror at
+       a tenth of its width) fails the own row model_nf (model NF at most
+       4.0 dB) at four corners, 5.72 dB at ss_hot, while the testbench's nf
+       row fails with it and model_nf_agreement holds at 0.006 dB
+       (``doc/runs/model_fault.txt``, confirmed with ``signoff sim`` on the
+       patched copy). Closed.
    * - DR10
      - signoff checks no sign on dB figures, so a negative difference passes.
      - medium
@@ -128,8 +135,11 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - high
      - The model fits its own device block (the core between gate and source,
        biased by its mirror at the corner) and cascades only what lies outside.
-     - Comes with the model: its cascade test and the model_nf_agreement row
-       (pending: model).
+     - ``tests/test_model.py``: Lg and Ls cascaded onto the device block's
+       fit give 1.625 and 1.474 dB against 1.627 and 1.476 dB from ngspice on
+       the same network (schematic, tt). The device block's source port needs
+       its own noise currents (``doc/failures/model-source-port-noise.rst``).
+       Closed.
    * - R3.2
      - Once the core is drawn, a fault planted in its schematic alone moves
        nothing, because every bench simulates the extracted netlist.
@@ -155,7 +165,10 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        constant-gm bias gives the least current per gm.
      - medium
      - The recorded two-tone run covers tt, ss_hot and ss_cold.
-     - Comes with the model (pending: model).
+     - ``doc/runs/twotone.txt``: 2.65, 1.13 and 2.06 dBm at tt, ss_hot and
+       ss_cold on the extracted core, so ss_hot is lowest, not ss_cold. The
+       model reads 6.4 to 8.7 dB high (pending: model-iip3-two-tone,
+       ``doc/failures/model-iip3-optimistic.rst``).
    * - R3.5
      - Ropt was sized on the default device view, while every binding row
        runs on the extracted core at ``pre_layout=0``.

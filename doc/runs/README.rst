@@ -92,3 +92,24 @@ on the schematic.
      - ``signoff run signoff/hemla.toml`` and ``signoff/lna_core.toml``
      - The sign-off runs behind the README's results, with each row's worst
        corner and the faults
+   * - ``model_tt.txt``
+     - ``make model`` (tt)
+     - The model's full report on the extracted core: the device block's noise
+       parameters, each block's share of F - 1, Zin three ways, IIP3 across the
+       band and the error budget over supply and temperature
+   * - ``model_corners.txt``
+     - ``signoff sim signoff/hemla.toml model --samples 0``
+     - The model's three figures at every corner
+   * - ``model_fault.txt``
+     - ``signoff sim ... model noise`` on a copy with
+       ``tests/faults/core_current_tenth.patch``
+     - The model fault moves the model's NF and the testbench's past 4.0 dB
+       together
+   * - ``twotone.txt``
+     - ``make twotone`` (``python3 -m hemla.twotone``)
+     - Two-tone IIP3 on the extracted core at tt, ss_hot and ss_cold, five
+       powers each, with the settling check and the model's IIP3 beside it
+   * - ``twotone_diagnosis.txt``
+     - ``python3 -m hemla.twotone --corners tt`` on copies with the deck changed
+     - Which nonlinearity the model leaves out: the pads, the drain's swing and
+       the gate network each taken away in turn
