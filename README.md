@@ -53,7 +53,7 @@ The nominal supply power (7.17 mW) is from `make typ` (`signoff sim signoff/heml
 
 `signoff run signoff/lna_core.toml` (`doc/runs/signoff_lna_core.txt`) passes DRC with no errors, matches LVS, extracts 509 fF of wiring on 50,679 um2, and catches the layout fault. Its one row, NF on the extracted core, reads 2.30 dB worst (ss_hot) against 4.0 dB, but the analog configuration does not count it while cgm_ref and out_match, which its testbench simulates around the core, have no layout.
 
-Only SIGNOFF PASS is signed off. The last line of both sign-off runs is SIGNOFF OPEN today, because the rows and parts listed in `signoff/pending` are not built or not met yet: the model with its IIP3 and agreement rows, the noise row of the drawn core, and the design targets recorded there.
+Only SIGNOFF PASS is signed off. `signoff run signoff/hemla.toml` ends SIGNOFF PASS: every row holds at every corner and all three faults are caught. `signoff run signoff/lna_core.toml` ends SIGNOFF OPEN on its noise row alone, which waits for the drawn layouts of cgm_ref and out_match. `signoff/pending` lists that row and the design targets that are still short, each with its figure and reason: Ropt through Lg, M1's headroom at the hot crossing, the core current's mismatch spread, the replica cascode at the cold crossing, and the model's IIP3 against the two-tone run.
 
 ## Getting started
 
