@@ -196,12 +196,6 @@ class Core:
     drain: float
     supply_current: float
 
-    def y(self, sweep, nodes):
-        """Short-circuit admittances among the named ports."""
-        frequency, s = self.sweeps[sweep]
-        index = [CORE_PORTS.index(node) for node in nodes]
-        return frequency, np.array([y_from_s(matrix)[np.ix_(index, index)] for matrix in s])
-
     def coupling(self):
         """Largest admittance between the input capacitor's ports and the device's, against the device's own."""
         _, s = self.sweeps["band"]
@@ -220,7 +214,7 @@ def simulate_core(corner):
 # Device block: gate to drain with the source port grounded, fitted for its noise parameters
 
 def source_element(impedance, node, frequency=CENTRE):
-    """An ideal, noiseless reactance that gives the source its reactance at one frequency; returns the line and Zs(f)."""
+    """An ideal, noiseless element that gives the source its reactance at one frequency; returns the line and Zs(f)."""
     omega = 2 * np.pi * frequency
     reactance = impedance.imag
     if reactance > 0:

@@ -11,7 +11,7 @@ import numpy as np
 
 from hemla import blocks, linearity
 from hemla.ngspice import MeasurementError
-from hemla.twoport import (BOLTZMANN, T0, TwoPort, chain_from_y, chain_noise, noise_form, terminate, y_from_s,
+from hemla.twoport import (BOLTZMANN, T0, TwoPort, cascade, chain_from_y, chain_noise, noise_form, terminate, y_from_s,
                            y_noise_from_chain)
 
 RS = blocks.SOURCE_OHM
@@ -19,6 +19,7 @@ RL = 50.0
 # Supply and die temperature of the error budget
 BUDGET = ((1.08, -40.0), (1.08, 105.0), (1.32, -40.0), (1.32, 105.0))
 POLYNOMIAL_ORDER = 5
+QUIET = TwoPort(np.zeros((2, 2), dtype=complex), np.zeros((2, 2), dtype=complex))
 
 
 def db(factor):
@@ -130,6 +131,19 @@ class DeviceNoise:
         return float(np.abs(fitted - self.short[:2, :2]).max() / abs(self.short[1, 1]))
 
 
+def quieted(net, noise, name):
+    """The cascade with one block's noise taken out."""
+    chain = {"input pad": net.pad, "Cin": net.cin, "Lg": net.lg, "device block": degenerated(net, noise),
+             "output tank": net.tank}
+    if name == "Ls":
+        chain["device block"] = degenerated(net, noise, ls_noise=False)
+    elif name == "device block":
+        chain["device block"] = degenerated(net, None)
+    else:
+        chain[name] = TwoPort(chain[name].a, QUIET.ca)
+    return cascade(*chain.values())
+
+
 def degenerated(net, noise, ls_noise=True):
     """Gate to drain two-port of the device block with Ls at its source: the source port loaded by Ls."""
     cy3 = noise.matrix(net) if noise is not None else np.zeros((3, 3), dtype=complex)
@@ -237,7 +251,8 @@ def evaluate(data, corner, view):
     lines = []
     a1, a2, a3 = polynomial(data)
     lines.append(f"M1 polynomial about Vgs {data.core.gate - data.core.source:.4f} V: a1 {a1 * 1e3:.2f} mS, "
-                 f"a2 {a2 * 1e3:.2f} mA/V^2, a3 {a3 * 1e3:.2f} mA/V^3; supply current {data.core.supply_current * 1e3:.3f} mA")
+                 f"a2 {a2 * 1e3:.2f} mA/V^2, a3 {a3 * 1e3:.2f} mA/V^3; "
+                 f"supply current {data.core.supply_current * 1e3:.3f} mA")
 
     # Noise and gain across the band
     lines.append("f GHz   device block: NFmin dB  Rn ohm  Zopt ohm        | model NF dB  testbench NF dB  | "
@@ -278,18 +293,9 @@ def evaluate(data, corner, view):
 
     # Each block's share of the noise factor
     lines.append("Noise factor with one block made noiseless, 5.25 GHz (F - 1 falls by its share):")
-    quiet = TwoPort(np.zeros((2, 2)), np.zeros((2, 2)))
-    whole = cascade_at(net, noise)
-    parts = {
-        "input pad": TwoPort(net.pad.a, quiet.ca).then(net.cin).then(net.lg).then(degenerated(net, noise)).then(net.tank),
-        "Cin": net.pad.then(TwoPort(net.cin.a, quiet.ca)).then(net.lg).then(degenerated(net, noise)).then(net.tank),
-        "Lg": net.pad.then(net.cin).then(TwoPort(net.lg.a, quiet.ca)).then(degenerated(net, noise)).then(net.tank),
-        "Ls": net.input_network.then(degenerated(net, noise, ls_noise=False)).then(net.tank),
-        "device block": net.input_network.then(degenerated(net, None)).then(net.tank),
-        "output tank": net.input_network.then(degenerated(net, noise)).then(TwoPort(net.tank.a, quiet.ca)),
-    }
-    for name, without in parts.items():
-        lines.append(f"  {name:14s} {whole.noise_factor(RS) - without.noise_factor(RS):.4f}")
+    whole = cascade_at(net, noise).noise_factor(RS)
+    for name in ("input pad", "Cin", "Lg", "Ls", "device block", "output tank"):
+        lines.append(f"  {name:14s} {whole - quieted(net, noise, name).noise_factor(RS):.4f}")
 
     # Input impedance
     parameters = input_parameters(net, blocks.CENTRE, a1)
@@ -297,13 +303,15 @@ def evaluate(data, corner, view):
     s11 = s_at(data.zin, "band", blocks.BAND.index(blocks.CENTRE))[0, 0]
     simulated_zin = 50 * (1 + s11) / (1 - s11)
     equation = parameters.zin()
-    lines.append(f"Input parameters at 5.25 GHz: gm {parameters.gm * 1e3:.2f} mS, Cgs {parameters.cgs * 1e15:.1f} fF, "
+    lines.append(f"Input parameters at 5.25 GHz: gm {parameters.gm * 1e3:.2f} mS, "
+                 f"Cgs {parameters.cgs * 1e15:.1f} fF, "
                  f"Rg {parameters.rg:.2f} ohm, Lg {parameters.lg * 1e9:.3f} nH ({parameters.rlg:.2f} ohm), "
                  f"Ls {parameters.ls * 1e9:.3f} nH ({parameters.rls:.2f} ohm)")
     lines.append("Zin looking into Lg at 5.25 GHz (ohm):")
-    lines.append(f"  equation  Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs)  {equation.real:7.2f}{equation.imag:+8.2f}j")
-    lines.append(f"  blocks    cascade of Lg, the device block with Ls, the tank   {cascade_zin.real:7.2f}{cascade_zin.imag:+8.2f}j")
-    lines.append(f"  simulated same netlist, Cin's pad side open                  {simulated_zin.real:7.2f}{simulated_zin.imag:+8.2f}j")
+    for label, value in (("equation  Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs)", equation),
+                         ("blocks    cascade of Lg, the device block with Ls, the tank", cascade_zin),
+                         ("simulated same netlist, Cin's pad side open", simulated_zin)):
+        lines.append(f"  {label:62s} {value.real:7.2f}{value.imag:+8.2f}j")
 
     # IIP3
     lines.append("IIP3 across the band, dBm (from a1 and a3 alone, without the second-order feedback)")
@@ -315,9 +323,6 @@ def evaluate(data, corner, view):
 
 
 # Error budget over supply and die temperature
-
-QUIET = TwoPort(np.zeros((2, 2), dtype=complex), np.zeros((2, 2), dtype=complex))
-
 
 def feed_conductance(data):
     """The rppd feed's conductance at M1's gate, read at the tone spacing where Cgs carries no loss."""
@@ -350,10 +355,7 @@ def noise_shares(data):
     for name, noisy in sources.items():
         stages = [TwoPort(whole.a, part.ca) for whole, part in
                   zip((net.pad, net.cin, net.lg, quiet_device, net.tank), noisy)]
-        total = stages[0]
-        for stage in stages[1:]:
-            total = total.then(stage)
-        shares[name] = total.noise_factor(RS) - 1
+        shares[name] = cascade(*stages).noise_factor(RS) - 1
     return shares
 
 
@@ -364,7 +366,8 @@ def gain_factors(data):
     load = 1 / net.tank.input_impedance(RL)
     gate, drain, source = node_voltages(net, load)
     ratio = RL / (net.tank.a[0, 0] * RL + net.tank.a[0, 1])
-    return {"input match": abs(gate - source), "gm": abs(drain * load / (gate - source)), "output tank": abs(ratio / load)}
+    return {"input match": abs(gate - source), "gm": abs(drain * load / (gate - source)),
+            "output tank": abs(ratio / load)}
 
 
 @dataclass
