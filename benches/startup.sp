@@ -27,6 +27,8 @@ Rheld_load held_out 0 50
 .control
 save i(vramp) i(vheld) ramp_supply
 tran 5n 30u
+set wr_singlescale
+set wr_vecnames
 wrdata startup_current.txt i(vramp)
 
 * Supply current 20 us after each start

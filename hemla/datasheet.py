@@ -199,32 +199,10 @@ def logged(folder, figure):
     return [float(value) for value in re.findall(rf"(?m)^\s*{re.escape(figure)}\s*=\s*(\S+)", text)]
 
 
-def read_columns(path):
-    """Scale and value of a wrdata file of one real vector, written without vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    text = path.read_text()
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: the last line has no end of line, so the file was cut short")
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}, line {number}: {len(fields)} columns where 2 are expected")
-        try:
-            pair = [float(word) for word in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}, line {number}: a field is not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in pair):
-            raise MeasurementError(f"{path}, line {number}: nan or inf")
-        rows.append(pair)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path} holds fewer than two points")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: the scale does not increase")
-    return data[:, 0], data[:, 1]
+def startup_current(path):
+    """Time and supply current of the startup bench's ramp run."""
+    found = read_wrdata(path, ["i(vramp)"])
+    return found["time"], found["i(vramp)"]
 
 
 # Recorded runs
@@ -859,7 +837,7 @@ def main(argv=None):
             curves[corner] = (data["frequency"], noise.noise_figure_db(data["inoise_spectrum"]))
         plot_noise(curves, plots / "nf_frequency.png")
         plot_temperature(sweep, plots / "temperature.png")
-        plot_startup({corner: read_columns(spec / "startup" / corner / STARTUP_FILE) for corner in corners},
+        plot_startup({corner: startup_current(spec / "startup" / corner / STARTUP_FILE) for corner in corners},
                      plots / "startup.png")
         written.update(noise=plots / "nf_frequency.png", temperature=plots / "temperature.png",
                        startup=plots / "startup.png")

@@ -201,21 +201,21 @@ def test_a_missing_or_unreadable_model_fails(tmp_path):
 
 
 def test_the_startup_current_file_is_read(tmp_path):
-    times, current = datasheet.read_columns(CASES / "datasheet_startup.txt")
+    times, current = datasheet.startup_current(CASES / "datasheet_startup.txt")
     assert times.tolist() == [0.0, 5e-6, 1e-5, 3e-5]
     assert current[2] == pytest.approx(-6e-3)
     cut = tmp_path / "cut.txt"
     cut.write_text((CASES / "datasheet_startup.txt").read_text().rstrip("\n"))
     with pytest.raises(MeasurementError, match="cut short"):
-        datasheet.read_columns(cut)
+        datasheet.startup_current(cut)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text((CASES / "datasheet_startup.txt").read_text().replace("-2.0000000000e-03", "-2.0e-03x"))
     with pytest.raises(MeasurementError, match="not a number"):
-        datasheet.read_columns(garbled)
+        datasheet.startup_current(garbled)
     backwards = tmp_path / "backwards.txt"
-    backwards.write_text(" 1e-6 1\n 0 2\n")
+    backwards.write_text(" time i(vramp)\n 1e-6 1\n 0 2\n")
     with pytest.raises(MeasurementError, match="does not increase"):
-        datasheet.read_columns(backwards)
+        datasheet.startup_current(backwards)
 
 
 # Document
