@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hemla import noiseparams, runner
+from hemla import noiseparams, runner, sizing
 from hemla.ngspice import MeasurementError, read_log, read_wrdata
 from hemla.noise import noise_factor
 from hemla.twoport import y_from_s
@@ -17,7 +16,6 @@ BAND = (5.15e9, 5.25e9, 5.35e9)
 CENTRE = 5.25e9
 # Spacing of the two tones, for the second-order products at the difference frequency
 SPACING = 50e6
-SOURCES = (50, 30, 80, 50 + 30j, 50 - 30j, 35 + 25j, 70 - 20j)
 SOURCE_OHM = 50.0
 # Bias tees: ideal, noiseless and far from any pole of the circuit
 CHOKE = "1"
@@ -27,13 +25,10 @@ SWEEPS = {
     "second": f"lin 3 {2 * BAND[0]:g} {2 * BAND[-1]:g}",
     "difference": f"lin 1 {SPACING:g} {SPACING:g}",
 }
-# ngspice falls back to a transient operating point when these fail, which can leave the reference off
-OPERATING_POINT_LOST = re.compile(r"source stepping failed|Transient op started")
 BENCH_LINES = ("Vsupply", "Lbond", "Rbond", "Xpadin", "Xpadout")
 
 
-class SimulationError(runner.SimulationError):
-    pass
+SimulationError = runner.SimulationError
 
 
 def lna_top(root=runner.ROOT):
@@ -113,18 +108,9 @@ class Corner:
     def run(self, name, body):
         """Run one block deck in its own folder; return the folder."""
         folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        runner.spiceinit(folder)
-        deck = (f"* Hemla model block {name}\n{self.header}\n.include {self.netlist.resolve()}\n"
-                f".include {runner.ROOT}/models/coil.sp\n.include {runner.ROOT}/models/pad.sp\n"
-                f"{lna_top()}{body}\n.end\n")
-        (folder / "run.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        found = runner.ERROR.search(log) or OPERATING_POINT_LOST.search(log)
-        if done.returncode or found:
-            raise SimulationError(f"ngspice failed in {folder}: " + (found[0] if found else f"exit {done.returncode}"))
+        includes = (f".include {self.netlist.resolve()}\n.include {runner.ROOT}/models/coil.sp\n"
+                    f".include {runner.ROOT}/models/pad.sp\n")
+        runner.run(folder, f"Hemla model block {name}", includes + lna_top() + body, header_text=self.header)
         return folder
 
 
@@ -213,25 +199,12 @@ def simulate_core(corner):
 
 # Device block: gate to drain with the source port grounded, fitted for its noise parameters
 
-def source_element(impedance, node, frequency=CENTRE):
-    """An ideal, noiseless element that gives the source its reactance at one frequency; returns the line and Zs(f)."""
-    omega = 2 * np.pi * frequency
-    reactance = impedance.imag
-    if reactance > 0:
-        inductance = reactance / omega
-        return f"Lsource tuned {node} {inductance:.6g}", lambda f: impedance.real + 2j * np.pi * f * inductance
-    if reactance < 0:
-        capacitance = -1 / (omega * reactance)
-        return f"Csource tuned {node} {capacitance:.6g}", lambda f: impedance.real + 1 / (2j * np.pi * f * capacitance)
-    return f"Rtuned tuned {node} 1e-6 noisy=0", lambda f: complex(impedance.real) + 0 * f
-
-
 def device_noise_deck(impedance):
     """F of the device block from a 290 K source of impedance Zs, into a noiseless load.
 
     ngspice 45 reads a resistor's temp as an offset from TNOM for its noise, so temp=-10.15 is 290 K.
     """
-    element, _ = source_element(impedance, "gate_in")
+    element = sizing.source_reactance(impedance, "gate_in")
     return core_bias() + f"""Vrfin rfin 0 0
 Vlg_in lg_in 0 0
 Cground source 0 {BLOCK}
@@ -254,12 +227,11 @@ wrdata noise.txt inoise_spectrum
 def fit_device(corner):
     """Fmin, Rn and Yopt of the device block at each band frequency, from .noise at several source impedances."""
     factors, admittances, frequency = [], [], None
-    for index, impedance in enumerate(complex(z) for z in SOURCES):
+    for index, impedance in enumerate(complex(z) for z in sizing.SOURCES):
         folder = corner.run(f"device_z{index}", device_noise_deck(impedance))
         data = read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
         frequency = data["frequency"]
-        _, source_of = source_element(impedance, "gate_in")
-        zs = np.array([source_of(f) for f in frequency])
+        zs = np.array([sizing.source_impedance(impedance, f) for f in frequency])
         # The input noise is referred to the EMF, so F follows from Re(Zs) alone
         factors.append(noise_factor(data["inoise_spectrum"], impedance.real))
         admittances.append(1 / zs)
@@ -334,6 +306,22 @@ def short_noise(corner):
 
 # Passive blocks
 
+def supply_and_pads(*pads):
+    """The testbench's supply through the bond wire, and the named pads."""
+    lines = bench_lines()
+    return "\n".join([lines["Vsupply"], lines["Lbond"], lines["Rbond"], *(lines[pad] for pad in pads)]) + "\n"
+
+
+def rf_ports(first, coupled):
+    """Port 1 at a node, through an ideal DC block where the node carries bias, port 2 at rfout, and the band's sp."""
+    if coupled:
+        first_port = f"Cblock {first} port1 {BLOCK}\nVport1 port1 0 dc 0 ac 1 portnum 1 z0 50"
+    else:
+        first_port = f"Vport1 {first} 0 dc 0 ac 1 portnum 1 z0 50"
+    return (f"{first_port}\nVport2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+            + "\n".join(sp_control(2, {"band": SWEEPS["band"]})) + "\n.endc")
+
+
 def passives_deck():
     """Lg as a two-port, Ls and the input pad as one-ports; ngspice's sp analysis needs two ports or more."""
     pad = bench_lines()["Xpadin"].replace(" rfin ", " pad_in ", 1)
@@ -349,13 +337,7 @@ def tank_deck():
     The core keeps its decap and bias on vdd, but its drain is shorted to ground at RF and fed through an ideal
     choke, so the core's own noise stays out of the tank.
     """
-    lines = bench_lines()
-    return f"""{lines['Vsupply']}
-{lines['Lbond']}
-{lines['Rbond']}
-{lines['Xpadin']}
-{lines['Xpadout']}
-Rsource rfin 0 50 noisy=0
+    return supply_and_pads("Xpadin", "Xpadout") + f"""Rsource rfin 0 50 noisy=0
 Xcore rfin lg_in gate source core_drain ibias vdd 0 lna_core
 Xref ibias vdd 0 cgm_ref
 XLg lg_in gate 0 coil l={{lgate}}
@@ -365,38 +347,17 @@ XLdc vdd core_dc 0 coil l={{ldrain}}
 Cground core_drain 0 {BLOCK}
 XLd vdd drain 0 coil l={{ldrain}}
 Xout drain rfout 0 out_match
-Cblock drain port1 {BLOCK}
-Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-""" + "\n".join(sp_control(2, {"band": SWEEPS["band"]})) + "\n.endc"
+""" + rf_ports("drain", coupled=True)
 
 
 def zin_deck():
     """The amplifier seen at lg_in, looking into Lg, with the input capacitor's pad side left open."""
-    lines = bench_lines()
-    return f"""{lines['Vsupply']}
-{lines['Lbond']}
-{lines['Rbond']}
-{lines['Xpadout']}
-{lna_flat()}Rhold rfin 0 1e9
-Cblock lg_in port1 {BLOCK}
-Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-""" + "\n".join(sp_control(2, {"band": SWEEPS["band"]})) + "\n.endc"
+    return supply_and_pads("Xpadout") + f"{lna_flat()}Rhold rfin 0 1e9\n" + rf_ports("lg_in", coupled=True)
 
 
 def amplifier_deck():
     """The whole amplifier between 50 ohm ports, as the sp testbench has it, across the band."""
-    lines = bench_lines()
-    return f"""{lines['Vsupply']}
-{lines['Lbond']}
-{lines['Rbond']}
-{lines['Xpadin']}
-{lines['Xpadout']}
-Xdut rfin rfout vdd 0 lna
-Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-""" + "\n".join(sp_control(2, {"band": SWEEPS["band"]})) + "\n.endc"
+    return supply_and_pads("Xpadin", "Xpadout") + "Xdut rfin rfout vdd 0 lna\n" + rf_ports("rfin", coupled=False)
 
 
 def bench_noise_deck(root=runner.ROOT):

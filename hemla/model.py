@@ -40,19 +40,28 @@ class Simulations:
     sweep: tuple
 
 
-def simulate(corner):
-    """Run each block at the corner, in the order that the later ones need."""
+def simulate(corner, compared=True):
+    """Run each block at the corner, in the order that the later ones need.
+
+    The simulations that the model is only compared with (Zin, the amplifier's S and its noise testbench)
+    are left out where compared is false, as at the error budget's points.
+    """
     core = blocks.simulate_core(corner)
     frequency, fits = blocks.fit_device(corner)
     short_frequency, short = blocks.short_noise(corner)
     passives = blocks.read_s(corner.run("passives", blocks.passives_deck()), 4)
     band = {"band": blocks.SWEEPS["band"]}
     tank = blocks.read_s(corner.run("tank", blocks.tank_deck()), 2, band)
-    zin = blocks.read_s(corner.run("zin", blocks.zin_deck()), 2, band)
-    amplifier = blocks.read_s(corner.run("amplifier", blocks.amplifier_deck()), 2, band)
-    bench = blocks.simulate_bench_noise(corner)
+    zin = amplifier = bench = None
+    if compared:
+        zin = blocks.read_s(corner.run("zin", blocks.zin_deck()), 2, band)
+        amplifier = blocks.read_s(corner.run("amplifier", blocks.amplifier_deck()), 2, band)
+        bench = blocks.simulate_bench_noise(corner)
     sweep = blocks.simulate_dc_sweep(corner, core.gate - core.source, core.drain)
-    for name, found in (("fit", frequency), ("short-circuit noise", short_frequency), ("noise testbench", bench[0])):
+    runs = [("fit", frequency), ("short-circuit noise", short_frequency)]
+    if bench:
+        runs.append(("noise testbench", bench[0]))
+    for name, found in runs:
         if not np.allclose(found, blocks.BAND, rtol=1e-9):
             raise MeasurementError(f"the {name} ran at {found} Hz, not the band's {blocks.BAND}")
     noise = [DeviceNoise(fit, matrix) for fit, matrix in zip(fits, short)]
@@ -482,7 +491,7 @@ def main(argv=None):
             for vdd, temp in BUDGET:
                 moved = corner.moved(temp, vdd, Path(args.folder).resolve() / f"v{vdd:g}_t{temp:g}")
                 print(f"Budget point {vdd:g} V, {temp:g} C", flush=True)
-                points.append(point(simulate(moved), vdd, temp))
+                points.append(point(simulate(moved, compared=False), vdd, temp))
             nominal = point(data, corner.vdd, corner.temp)
             record["budget"] = budget(nominal, points)
             for line in budget_lines(record["budget"]):

@@ -10,8 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hemla.limits.toml"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+# A failed operating point falls back to a transient one, which can leave the reference in its zero-current state
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open input file|no such vector|Too (few|many) parameters|Undefined parameter", re.M)
+                   r"Unable to open input file|no such vector|Too (few|many) parameters|Undefined parameter|"
+                   r"source stepping failed|Transient op started", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -56,16 +58,24 @@ def body_of(deck, root=ROOT):
     return text.split("\n", 1)[1]
 
 
-def run(folder, title, body, corner, temp=None, vdd=None, params=()):
-    """Write and run one deck in folder; return the log text, or raise on any ngspice error."""
+def run(folder, title, body, corner=None, temp=None, vdd=None, params=(), header_text=None):
+    """Write and run one deck in folder; return the log text, or raise on any ngspice error.
+
+    header_text, such as the header that signoff writes for a command bench, stands in for the corner's own
+    header and supply.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     # Put the corner's parameters last, since the last .param wins over a deck's defaults
-    supply = corner["vdd"] if vdd is None else vdd
-    extra = "".join(f".param {name}={value}\n" for name, value in (("vdd", supply), *params))
+    if header_text is None:
+        params = (("vdd", corner["vdd"] if vdd is None else vdd), *params)
+        deck_header = header(corner, temp, vdd)
+    else:
+        deck_header = header_text + "\n"
+    extra = "".join(f".param {name}={value}\n" for name, value in params)
     deck = folder / "run.sp"
-    deck.write_text(f"* {title}\n{header(corner, temp, vdd)}{body}\n{extra}.end\n")
+    deck.write_text(f"* {title}\n{deck_header}{body}\n{extra}.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)

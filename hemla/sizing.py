@@ -61,6 +61,17 @@ def source_reactance(impedance, node):
     return f"Rsource0 tuned {node} 1e-6 noisy=0"
 
 
+def source_impedance(impedance, frequency):
+    """Zs at a frequency of the 290 K resistor and the ideal element that source_reactance tunes at 5.25 GHz."""
+    impedance = complex(impedance)
+    ratio = frequency / FREQUENCY
+    if impedance.imag > 0:
+        return complex(impedance.real, impedance.imag * ratio)
+    if impedance.imag < 0:
+        return complex(impedance.real, impedance.imag / ratio)
+    return complex(impedance.real, 0.0)
+
+
 class Stage:
     """One width and core current of M1 in one device view, simulated at one corner."""
 
@@ -270,20 +281,22 @@ def choose_point(rows):
     return best["width"], best["current"]
 
 
-def amplifier_noise_factor(corner, folder, impedance, extracted=None):
-    """F of the whole amplifier from a 290 K source of impedance Zs at rfin, ahead of Cin and Lg, with no input pad.
+def amplifier_noise_deck(impedance, extracted=None, sweep="lin 1 5.25G 5.25G", input_pad=False):
+    """.noise of the whole amplifier from a 290 K source of impedance Zs at rfin, ahead of Cin and Lg.
 
     The reactance is ideal and so noiseless. An extracted lna_core is included first, since ngspice keeps a
     subcircuit's first definition and cells/lna.sp includes the schematic after it.
     """
+    impedance = complex(impedance)
     element = source_reactance(impedance, "rfin")
-    body = (f".include {Path(extracted).resolve()}\n" if extracted else "") + f""".include {runner.ROOT}/cells/lna.sp
+    pad = "Xpadin rfin vdd 0 pad\n" if input_pad else ""
+    return (f".include {Path(extracted).resolve()}\n" if extracted else "") + f""".include {runner.ROOT}/cells/lna.sp
 .include {runner.ROOT}/models/pad.sp
 .param vdd=1.2
 Vsupply supply 0 {{vdd}}
 Lbond supply bond 1n
 Rbond bond vdd 0.5
-Xpadout rfout vdd 0 pad
+{pad}Xpadout rfout vdd 0 pad
 Xdut rfin rfout vdd 0 lna
 Rload rfout 0 50 noisy=0
 Vsource emf 0 dc 0 ac 1
@@ -293,11 +306,15 @@ Rhold rfin 0 1e9 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(rfout) Vsource lin 1 5.25G 5.25G
+noise v(rfout) Vsource {sweep}
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc"""
-    runner.run(folder, "amplifier noise", body, corner)
+
+
+def amplifier_noise_factor(corner, folder, impedance, extracted=None):
+    """F of the whole amplifier at 5.25 GHz from a source of impedance Zs at rfin, with no input pad."""
+    runner.run(folder, "amplifier noise", amplifier_noise_deck(impedance, extracted), corner)
     inoise = read_wrdata(Path(folder) / "noise.txt", ["inoise_spectrum"])["inoise_spectrum"][0]
     return float(noise.noise_factor(inoise, impedance.real))
 

@@ -99,46 +99,11 @@ def write(path, frequency, s11, s21, s12, s22, points=(), comments=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def source_impedance(impedance, frequency):
-    """Zs at a frequency of the 290 K resistor and the ideal element that sizing tunes to Im(Zs) at 5.25 GHz."""
-    impedance = complex(impedance)
-    ratio = frequency / sizing.FREQUENCY
-    if impedance.imag > 0:
-        return complex(impedance.real, impedance.imag * ratio)
-    if impedance.imag < 0:
-        return complex(impedance.real, impedance.imag / ratio)
-    return complex(impedance.real, 0.0)
-
-
 def amplifier_deck(impedance, extracted):
-    """.noise of the whole amplifier at three frequencies from a 290 K source of impedance Zs at the rfin pad.
-
-    The extracted lna_core is included first, since ngspice keeps a subcircuit's first definition.
-    """
-    element = sizing.source_reactance(complex(impedance), "rfin")
+    """.noise of the whole amplifier at three frequencies from a 290 K source of impedance Zs at the rfin pad."""
     low, high = NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]
-    return f""".include {Path(extracted).resolve()}
-.include {runner.ROOT}/cells/lna.sp
-.include {runner.ROOT}/models/pad.sp
-.param vdd=1.2
-Vsupply supply 0 {{vdd}}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
-Xpadin rfin vdd 0 pad
-Xpadout rfout vdd 0 pad
-Xdut rfin rfout vdd 0 lna
-Rload rfout 0 50 noisy=0
-Vsource emf 0 dc 0 ac 1
-Rsource emf tuned {complex(impedance).real} temp=-10.15
-{element}
-Rhold rfin 0 1e9 noisy=0
-.control
-set wr_singlescale
-set wr_vecnames
-noise v(rfout) Vsource lin {len(NOISE_FREQUENCIES)} {low} {high}
-setplot noise1
-wrdata noise.txt inoise_spectrum
-.endc"""
+    return sizing.amplifier_noise_deck(impedance, extracted, f"lin {len(NOISE_FREQUENCIES)} {low} {high}",
+                                       input_pad=True)
 
 
 def noise_factors(corner, folder, impedance, extracted):
@@ -159,7 +124,7 @@ def fit_points(impedances, factors):
         raise MeasurementError(f"expected {len(impedances)} by {len(NOISE_FREQUENCIES)} noise factors, got {factors.shape}")
     points = []
     for column, frequency in enumerate(NOISE_FREQUENCIES):
-        admittance = [1 / source_impedance(z, frequency) for z in impedances]
+        admittance = [1 / sizing.source_impedance(z, frequency) for z in impedances]
         points.append(NoisePoint(frequency, noiseparams.fit(admittance, factors[:, column])))
     return points
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hemla import blocks, model, runner
+from hemla import blocks, model, runner, sizing
 from hemla.ngspice import MeasurementError, read_wrdata
 from hemla.noise import noise_factor
 
@@ -112,8 +112,7 @@ def test_coils_cascaded_onto_the_fitted_device(tmp_path):
         folder = corner.run(f"direct{number}", deck)
         found = read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
         simulated = noise_factor(found["inoise_spectrum"], impedance.real)[index]
-        _, source_of = blocks.source_element(impedance, "gate_in")
-        predicted = predicted_two_port.noise_factor(source_of(blocks.CENTRE))
+        predicted = predicted_two_port.noise_factor(sizing.source_impedance(impedance, blocks.CENTRE))
         print(f"Zs {impedance}: model {10 * np.log10(predicted):.3f} dB, ngspice {10 * np.log10(simulated):.3f} dB")
         assert 10 * np.log10(predicted) == pytest.approx(10 * np.log10(simulated), abs=0.05)
 

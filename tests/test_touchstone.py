@@ -100,15 +100,15 @@ def test_s_parameter_frequencies_out_of_order_and_short_vectors_fail(tmp_path):
 
 
 def test_the_source_impedance_follows_its_element_over_frequency():
-    assert touchstone.source_impedance(50 + 30j, 5.25e9) == pytest.approx(50 + 30j)
-    assert touchstone.source_impedance(50 + 30j, 5.35e9) == pytest.approx(50 + 30j * 5.35 / 5.25)
-    assert touchstone.source_impedance(50 - 30j, 5.35e9) == pytest.approx(50 - 30j * 5.25 / 5.35)
-    assert touchstone.source_impedance(80, 5.15e9) == pytest.approx(80)
+    assert sizing.source_impedance(50 + 30j, 5.25e9) == pytest.approx(50 + 30j)
+    assert sizing.source_impedance(50 + 30j, 5.35e9) == pytest.approx(50 + 30j * 5.35 / 5.25)
+    assert sizing.source_impedance(50 - 30j, 5.35e9) == pytest.approx(50 - 30j * 5.25 / 5.35)
+    assert sizing.source_impedance(80, 5.15e9) == pytest.approx(80)
 
 
 def test_each_frequency_is_fitted_with_its_own_source_impedances():
     impedances = [complex(z) for z in sizing.SOURCES]
-    factors = np.array([[noiseparams.noise_factor(PARAMETERS[f], 1 / touchstone.source_impedance(z, f))
+    factors = np.array([[noiseparams.noise_factor(PARAMETERS[f], 1 / sizing.source_impedance(z, f))
                          for f in touchstone.NOISE_FREQUENCIES] for z in impedances])
     for point in touchstone.fit_points(impedances, factors):
         expected = PARAMETERS[point.frequency]
