@@ -18,7 +18,7 @@ The core (`lna_core`: the cascode pair, the bias mirror, the vcas stack, Cin and
 
 ![The drawn core, 243 by 208 um](doc/lna_core.png)
 
-An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the transistors within 0.003 dB. The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots, the model's error budget over supply and temperature, and Touchstone files with noise parameters.
+An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted core's within 0.003 dB at every corner (`signoff sim signoff/hemla.toml model`, `doc/runs/model_corners.txt`, 2026-12-24). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots, the model's error budget over supply and temperature, and Touchstone files with noise parameters.
 
 M1 and M2 lie side by side in the middle, with the replica mirror and its dummy at M1's end on the left and the vcas stack on the right. Cin is at the lower left, Cbias to the left of the pair and Ccas to its right, and the supply decap (eight 5 pF units, six of them behind the rppd snubber) fills the top.
 
@@ -47,7 +47,7 @@ Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-2
 | S21 against the plan's 11 dB budget (own row) | at least 11 dB | 12.47 dB | 11.60 dB | ss_cold |
 | Model NF at 5.25 GHz (own row) | at most 4.0 dB | 1.84 dB | 2.30 dB | ss_hot |
 
-The model rows come from the model bench, whose parameters are block simulations of the extracted core at each corner (`doc/runs/model_corners.txt`, `make model` in `doc/runs/model_tt.txt`). Its IIP3 reads 7 to 9 dB above a two-tone transient on the whole amplifier with the extracted core, which gives 2.65 dBm at tt, 1.13 dBm at ss_hot (the lowest) and 2.06 dBm at ss_cold (`make twotone`, `doc/runs/twotone.txt`). The model holds the drain at AC ground and leaves out M1's nonlinear gate charge (`doc/failures/model-iip3-optimistic.rst`), so design with the two-tone figures. Both meet the row. The textbook input impedance Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs), with Cgs taken as M1's effective input capacitance inside the cascode (531 fF), reads 69 + j42 ohm looking into Lg at tt, against 43 + j30 ohm simulated and 41.6 + j30.7 ohm from the model's block cascade, because it puts all of that capacitance between gate and source, where the drawn pair has part of it to the mid node and the substrate.
+The model rows come from the model bench, whose parameters are block simulations of the extracted core at each corner (`doc/runs/model_corners.txt`, `make model` in `doc/runs/model_tt.txt`). Its IIP3 reads 7 to 9 dB above a two-tone transient on the whole amplifier with the extracted core, which gives 2.65 dBm at tt, 1.13 dBm at ss_hot (the lowest) and 2.06 dBm at ss_cold (`make twotone`, `doc/runs/twotone.txt`). The model holds the drain at AC ground and leaves out M1's nonlinear gate charge (`doc/failures/model-iip3-optimistic.rst`), so design with the two-tone figures. Both meet the row. The textbook input impedance Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs), with Cgs taken as M1's effective input capacitance inside the cascode (531 fF), reads 69 + j42 ohm looking into Lg at tt (`make model`, extracted core, `doc/runs/model_tt.txt`), against 43 + j30 ohm simulated and 41.6 + j30.7 ohm from the model's block cascade, because it puts all of that capacitance between gate and source, where the drawn pair has part of it to the mid node and the substrate.
 
 The nominal supply power (7.17 mW) is from `make typ` (`signoff sim signoff/hemla.toml sp noise startup --corner tt --samples 0`, extracted core) on the same day. |Delta| peaks at 0.1 GHz, where Cin and Cs block both ports and S11 and S22 approach 1.
 
