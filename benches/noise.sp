@@ -1,17 +1,17 @@
 Hemla noise figure
 .include $ROOT/cells/lna.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/package.sp
 .param vdd=1.2
 
-* Supply through the bond wire
+* Supply and package
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply 0 vdd vss package
 
-* Pads and amplifier
-Xpadin rfin vdd 0 pad
-Xpadout rfout vdd 0 pad
-Xdut rfin rfout vdd 0 lna
+* Pads and amplifier, with Ls on its own bond to the board
+Xpadin rfin vdd vss pad
+Xpadout rfout vdd vss pad
+Xdut rfin rfout vdd vss 0 lna
 
 * Source resistor at 290 K whatever the die temperature, and a noiseless load.
 * ngspice 45 takes a resistor's temp as an offset from TNOM (27 C) for its noise, so -10.15 gives 290 K where 16.85 would give 317 K

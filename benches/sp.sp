@@ -1,17 +1,17 @@
 Hemla S-parameters and stability
 .include $ROOT/cells/lna.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/package.sp
 .param vdd=1.2
 
-* Supply through the bond wire
+* Supply and package
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply 0 vdd vss package
 
-* Pads and amplifier
-Xpadin rfin vdd 0 pad
-Xpadout rfout vdd 0 pad
-Xdut rfin rfout vdd 0 lna
+* Pads and amplifier, with Ls on its own bond to the board
+Xpadin rfin vdd vss pad
+Xpadout rfout vdd vss pad
+Xdut rfin rfout vdd vss 0 lna
 
 * 50 ohm ports
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

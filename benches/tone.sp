@@ -1,17 +1,17 @@
 Hemla 5.25 GHz tone through the whole amplifier
 .include $ROOT/cells/lna.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/package.sp
 .param vdd=1.2
 
-* Supply through the bond wire
+* Supply and package
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply 0 vdd vss package
 
-* Pads and amplifier
-Xpadin rfin vdd 0 pad
-Xpadout out vdd 0 pad
-Xdut rfin out vdd 0 lna
+* Pads and amplifier, with Ls on its own bond to the board
+Xpadin rfin vdd vss pad
+Xpadout out vdd vss pad
+Xdut rfin out vdd vss 0 lna
 
 * -40 dBm available from 50 ohm: 6.325 mV peak EMF
 Vsource src 0 dc 0 sin(0 6.325m 5.25G)

@@ -1,6 +1,7 @@
 Hemla two tones through the whole amplifier
 .include $ROOT/cells/lna.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/package.sp
 .param vdd=1.2
 
 * Tones, power per tone, settling time and analysis window
@@ -11,15 +12,14 @@ Hemla two tones through the whole amplifier
 * Keep points from a little ahead of the window, since the first point kept can fall after tstart
 .csparam start={settle - 0.1n}
 
-* Supply through the bond wire
+* Supply and package
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply 0 vdd vss package
 
-* Pads and amplifier
-Xpadin rfin vdd 0 pad
-Xpadout rfout vdd 0 pad
-Xdut rfin rfout vdd 0 lna
+* Pads and amplifier, with Ls on its own bond to the board
+Xpadin rfin vdd vss pad
+Xpadout rfout vdd vss pad
+Xdut rfin rfout vdd vss 0 lna
 
 * Two tones, each pin dBm available from 50 ohm
 Vtone1 tone1 0 dc 0 sin(0 {emf} {f1})

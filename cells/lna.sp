@@ -6,18 +6,18 @@
 .include out_match.sp
 .include ../models/coil.sp
 
-* Coil values from make sizing (Lg, Ls) and the output match (Ld)
-.param lgate=2.5n lsource=0.5n ldrain=2n
+* Coil values from the coil search on the package (Lg, Ls) and the output match (Ld)
+.param lgate=2.3n lsource=0.5n ldrain=2n
 
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lsret
 
 * Blocks
-Xcore rfin lg_in gate source drain ibias vdd vss lna_core
+Xcore rfin lg_in gate source drain ibias lsret vdd vss lna_core
 Xref ibias vdd vss cgm_ref
 Xout drain rfout vss out_match
 
 * Coils
 XLg lg_in gate vss coil l={lgate}
-XLs source vss vss coil l={lsource}
+XLs source lsret vss coil l={lsource}
 XLd vdd drain vss coil l={ldrain}
 .ends lna

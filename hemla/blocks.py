@@ -25,7 +25,7 @@ SWEEPS = {
     "second": f"lin 3 {2 * BAND[0]:g} {2 * BAND[-1]:g}",
     "difference": f"lin 1 {SPACING:g} {SPACING:g}",
 }
-BENCH_LINES = ("Vsupply", "Lbond", "Rbond", "Xpadin", "Xpadout")
+BENCH_LINES = ("Vsupply", "Xpackage", "Xpadin", "Xpadout")
 
 
 SimulationError = runner.SimulationError
@@ -42,13 +42,13 @@ def lna_top(root=runner.ROOT):
 
 
 def lna_flat(root=runner.ROOT):
-    """The lna subcircuit's lines at the top level, with vss on ground, so probes reach its inner nets."""
+    """The lna subcircuit's lines at the top level, with vss and lsret on the board, so probes reach its inner nets."""
     text = (Path(root) / "cells" / "lna.sp").read_text()
     body = re.search(r"(?ms)^\.subckt lna [^\n]*\n(.*?)^\.ends lna\s*$", text)
     if not body:
         raise MeasurementError("cells/lna.sp holds no lna subcircuit")
     lines = [line for line in body[1].splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    return "\n".join(re.sub(r"\bvss\b", "0", line) for line in lines) + "\n"
+    return "\n".join(re.sub(r"\b(vss|lsret)\b", "0", line) for line in lines) + "\n"
 
 
 def bench_lines(root=runner.ROOT, deck="benches/noise.sp"):
@@ -109,7 +109,7 @@ class Corner:
         """Run one block deck in its own folder; return the folder."""
         folder = self.folder / name
         includes = (f".include {self.netlist.resolve()}\n.include {runner.ROOT}/models/coil.sp\n"
-                    f".include {runner.ROOT}/models/pad.sp\n")
+                    f".include {runner.ROOT}/models/pad.sp\n.include {runner.ROOT}/models/package.sp\n")
         runner.run(folder, f"Hemla model block {name}", includes + lna_top() + body, header_text=self.header)
         return folder
 
@@ -151,7 +151,7 @@ CORE_PORTS = ("rfin", "lg_in", "gate", "drain", "source")
 def core_bias():
     """The core and its reference at the corner's supply, with the coils' DC drops through ideal chokes."""
     return f"""Vvdd vdd 0 {{vdd}}
-Xcore rfin lg_in gate source drain ibias vdd 0 lna_core
+Xcore rfin lg_in gate source drain ibias 0 vdd 0 lna_core
 Xref ibias vdd 0 cgm_ref
 XLdc vdd drain_dc 0 coil l={{ldrain}}
 Lchoke_drain drain_dc drain {CHOKE}
@@ -306,10 +306,15 @@ def short_noise(corner):
 
 # Passive blocks
 
-def supply_and_pads(*pads):
-    """The testbench's supply through the bond wire, and the named pads."""
+def supply_and_pads(*pads, die_ground="0"):
+    """The testbench's supply, package and named pads, with the die's vss on die_ground.
+
+    The blocks put the die's vss on the board, which shorts the downbonds, because a chain of two-ports has no
+    node that they could share. The whole-amplifier decks keep it behind the downbonds as vss.
+    """
     lines = bench_lines()
-    return "\n".join([lines["Vsupply"], lines["Lbond"], lines["Rbond"], *(lines[pad] for pad in pads)]) + "\n"
+    text = "\n".join([lines["Vsupply"], lines["Xpackage"], *(lines[pad] for pad in pads)]) + "\n"
+    return re.sub(r"\bvss\b", die_ground, text)
 
 
 def rf_ports(first, coupled):
@@ -338,7 +343,7 @@ def tank_deck():
     choke, so the core's own noise stays out of the tank.
     """
     return supply_and_pads("Xpadin", "Xpadout") + f"""Rsource rfin 0 50 noisy=0
-Xcore rfin lg_in gate source core_drain ibias vdd 0 lna_core
+Xcore rfin lg_in gate source core_drain ibias 0 vdd 0 lna_core
 Xref ibias vdd 0 cgm_ref
 XLg lg_in gate 0 coil l={{lgate}}
 XLs source 0 0 coil l={{lsource}}
@@ -357,14 +362,15 @@ def zin_deck():
 
 def amplifier_deck():
     """The whole amplifier between 50 ohm ports, as the sp testbench has it, across the band."""
-    return supply_and_pads("Xpadin", "Xpadout") + "Xdut rfin rfout vdd 0 lna\n" + rf_ports("rfin", coupled=False)
+    return (supply_and_pads("Xpadin", "Xpadout", die_ground="vss") + "Xdut rfin rfout vdd vss 0 lna\n"
+            + rf_ports("rfin", coupled=False))
 
 
 def bench_noise_deck(root=runner.ROOT):
     """The noise testbench itself, with the lna subcircuit defined here in place of its include."""
     text = runner.body_of(Path(root) / "benches" / "noise.sp", root)
     cells = re.compile(r"(?m)^\.include\s+\S*/cells/lna\.sp\s*$")
-    models = re.compile(r"(?m)^\.include\s+\S*/models/pad\.sp\s*$")
+    models = re.compile(r"(?m)^\.include\s+\S*/models/(pad|package)\.sp\s*$")
     if len(cells.findall(text)) != 1:
         raise MeasurementError("benches/noise.sp no longer includes cells/lna.sp once")
     text = models.sub("", cells.sub("", text))
@@ -387,7 +393,7 @@ SWEEP_STEP = 0.002
 def dc_sweep_deck(gate_source, drain):
     """M1 and M2 with the gate swept about M1's gate-source bias, the source grounded and the drain held."""
     return f"""Vvdd vdd 0 {{vdd}}
-Xcore rfin lg_in gate 0 drain ibias vdd 0 lna_core
+Xcore rfin lg_in gate 0 drain ibias 0 vdd 0 lna_core
 Xref ibias vdd 0 cgm_ref
 Vrfin rfin 0 0
 Vlg_in lg_in 0 0

@@ -45,7 +45,10 @@ PORTS = {
     "rfin": ("input", "RF input, matched to 50 ohm. Cin (2 pF) in the core blocks DC."),
     "rfout": ("output", "RF output into 50 ohm through the L-match (Ld as the shunt arm, series Cs), DC blocked by Cs."),
     "vdd": ("supply", "1.08 to 1.32 V. The testbenches feed it through 1 nH and 0.5 ohm of bond wire."),
-    "vss": ("ground", "Ground and substrate."),
+    "vss": ("ground", "The die's ground and substrate. The testbenches return it to the board through 0.2 nH and 0.1 ohm, "
+                      "four downbonds to an exposed paddle."),
+    "lsret": ("ground", "Return of Ls and of the cascode gate's bypass. Bond it to the paddle on its own wire, apart from "
+                        "vss."),
 }
 
 FIGURE_SIZE = (6.0, 4.0)

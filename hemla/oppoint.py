@@ -58,11 +58,13 @@ def operating_point(corner, folder, root=None):
     probes = [f"@n.{path}.n{model}[{quantity}]" for path, model in devices for quantity in QUANTITIES]
     body = f""".include {root}/cells/lna.sp
 .include {root}/models/pad.sp
+.include {root}/models/package.sp
 .param vdd=1.2
-Vsupply vdd 0 {{vdd}}
-Xpadin rfin vdd 0 pad
-Xpadout rfout vdd 0 pad
-Xdut rfin rfout vdd 0 lna
+Vsupply supply 0 {{vdd}}
+Xpackage supply 0 vdd vss package
+Xpadin rfin vdd vss pad
+Xpadout rfout vdd vss pad
+Xdut rfin rfout vdd vss 0 lna
 Rsource rfin 0 50
 Rload rfout 0 50
 .control

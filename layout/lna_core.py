@@ -54,6 +54,8 @@ CIN_AT = (-48.0, -51.4)
 CBIAS_AT = (-34.9, -4.0)
 CCAS_AT = (77.0, -25.0)
 RDAMP_AT = (72.6, 10.5)
+LSRET_Y = -31.0
+DECAP_VSS_X = (69.9, 72.2)
 ARRAY = (-50.0, 37.0)
 ARRAY_PITCH = 61.0
 
@@ -300,12 +302,17 @@ def vcas_stack(link2):
     box("Metal1", x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 2.5)
     stack(x + 0.02, y + length + 0.9, x + width - 0.02, y + length + 2.5, "Metal1", "TopMetal1")
 
-    # Ccas: top plate to Rdamp, bottom plate to the ring
+    # Ccas: top plate to Rdamp, bottom plate out to lsret
     top_plate = (y + length + 0.5, y + length + 2.9)
     x, y = CCAS_AT
     place("cmim", x, y, w=microns(CCAS_SIDE), l=microns(CCAS_SIDE))
     box("TopMetal1", RDAMP_AT[0] - 0.4, top_plate[0], x + 1.0, top_plate[1])
-    stack(ring_right, -1.5, x - 0.1, 3.0)
+    box("Metal5", x + 18.0, LSRET_Y, x + CCAS_SIDE - 18.0, y)
+    label("Metal5", "lsret", x + CCAS_SIDE / 2, LSRET_Y + 1.0)
+
+    # Undamped decap's bottom plates down to the ring, left of Rdamp
+    stack(ring_right, -1.5, DECAP_VSS_X[1], 3.0)
+    box("Metal5", DECAP_VSS_X[0], -1.5, DECAP_VSS_X[1], ARRAY[1] - 0.2)
 
     # vdd from the decap array down to Rcas
     box("TopMetal1", RCAS_X - 6.5, rcas_y + 17.8, RCAS_X - 2.1, ARRAY[1] + 0.5)
@@ -347,10 +354,6 @@ def capacitors():
                 box("Metal5", x + 10.0, y + side + 0.3, x + side - 10.0, y + reach - 0.3)
     x, y = corner[0, 0]
     label("TopMetal1", "vdd", x + side / 2, y + side / 2)
-
-    # Join Ccas's bottom plate to the undamped units
-    x, y = CCAS_AT
-    box("Metal5", x + 6.0, y + CCAS_SIDE, x + CCAS_SIDE - 6.0, ARRAY[1] - 0.4)
 
     # Rsnub in the gap between the rows of the last column, snub above and vss below
     x, y = corner[0, 3]
