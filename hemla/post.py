@@ -38,10 +38,12 @@ def sp(folder):
     sparams.check_span(wide["frequency"], *WIDE, shortfall=1.01)
     sparams.check_steps(wide["frequency"])
     k_min, k_at, delta_max, delta_at = sparams.stability(wide["frequency"], *(wide[name] for name in S_NAMES))
+    mu_min, mu_at = sparams.mu_lowest(wide["frequency"], *(wide[name] for name in S_NAMES))
 
     return [("s21_min_db", s21), ("s11_max_db", s11), ("s22_max_db", s22), ("k_min", k_min), ("delta_max", delta_max),
-            ("s21_min_ghz", s21_at / 1e9), ("s11_max_ghz", s11_at / 1e9), ("s22_max_ghz", s22_at / 1e9),
-            ("k_min_ghz", k_at / 1e9), ("delta_max_ghz", delta_at / 1e9)]
+            ("mu_min", mu_min), ("s21_min_ghz", s21_at / 1e9), ("s11_max_ghz", s11_at / 1e9),
+            ("s22_max_ghz", s22_at / 1e9), ("k_min_ghz", k_at / 1e9), ("delta_max_ghz", delta_at / 1e9),
+            ("mu_min_ghz", mu_at / 1e9)]
 
 
 def noise_bench(folder):

@@ -40,6 +40,16 @@ def rollett(s11, s21, s12, s22):
     return k, delta
 
 
+def edwards_sinsky(s11, s21, s12, s22):
+    """Edwards and Sinsky's mu, element by element: the distance from the centre of the Smith chart to the
+    nearest unstable source reflection seen at the output. The two-port is unconditionally stable where mu > 1.
+    """
+    s11, s21, s12, s22 = (np.asarray(s, dtype=complex) for s in (s11, s21, s12, s22))
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
 def stability(frequency, s11, s21, s12, s22):
     """The lowest K and the highest |Delta| of a sweep, each with its frequency.
 
@@ -51,6 +61,16 @@ def stability(frequency, s11, s21, s12, s22):
     k_min, k_frequency = lowest(frequency, k)
     delta_max, delta_frequency = highest(frequency, delta)
     return k_min, k_frequency, delta_max, delta_frequency
+
+
+def mu_lowest(frequency, s11, s21, s12, s22):
+    """The lowest mu of a sweep and its frequency."""
+    if not all(np.all(np.isfinite(np.asarray(s, dtype=complex))) for s in (s11, s21, s12, s22)):
+        raise MeasurementError("an S-parameter is nan or infinite")
+    mu = edwards_sinsky(s11, s21, s12, s22)
+    if np.any(np.isnan(mu)):
+        raise MeasurementError("mu is undefined (0/0) at some frequency")
+    return lowest(frequency, mu)
 
 
 def check_steps(frequency, largest_ratio=1.01):

@@ -17,7 +17,7 @@ def write_sp(folder, band_s21, band_s11, band_s22, wide=WIDE, worst=0):
         "s_1_1": band_s11.astype(complex), "s_2_1": band_s21 * np.exp(-1j * BAND / 1e9),
         "s_1_2": np.full(n, 0.01 + 0j), "s_2_2": -band_s22.astype(complex)})
 
-    # A 6 dB attenuator, with one active point whose K is 0.5015625 and |Delta| 0.55
+    # A 6 dB attenuator, with one active point whose K is 0.5015625, |Delta| 0.55 and mu 0.476190
     s11, s21, s12, s22 = (np.full(wide.size, value, dtype=complex) for value in (0, ATTENUATOR, ATTENUATOR, 0))
     s11[worst], s21[worst], s12[worst], s22[worst] = 0.5, 4.0, 0.2, 0.5
     write_wrdata(folder / "sp_wide.txt", "frequency", wide, {"s_1_1": s11, "s_2_1": s21, "s_1_2": s12, "s_2_2": s22})
@@ -41,10 +41,12 @@ def test_sp_worst_first_and_last(tmp_path, post, worst):
     assert found["k_min"] == pytest.approx(0.5015625, abs=1e-5)
     assert found["delta_max"] == pytest.approx(0.55, abs=1e-5)
     assert found["k_min_ghz"] == pytest.approx(WIDE[worst] / 1e9, rel=1e-5)
+    assert found["mu_min"] == pytest.approx(0.476190, abs=1e-5)
+    assert found["mu_min_ghz"] == pytest.approx(WIDE[worst] / 1e9, rel=1e-5)
 
 
 def test_sp_on_a_real_run(ngspice, post):
-    # A series Z between two ports: S11 = Z / (Z + 100) = 0.2, S21 = 0.8, so K = 1 and |Delta| = 0.6
+    # A series Z between two ports: S11 = Z / (Z + 100) = 0.2, S21 = 0.8, so K = 1, |Delta| = 0.6 and mu = 0.96 / 0.96
     code, stdout, stderr = post("sp", ngspice("series_sp.cir"))
     assert (code, stderr) == (0, "")
     found = figures(stdout)
@@ -52,6 +54,7 @@ def test_sp_on_a_real_run(ngspice, post):
     assert found["s11_max_db"] == found["s22_max_db"] == pytest.approx(-13.9794, abs=1e-4)
     assert found["k_min"] == pytest.approx(1.0, abs=1e-5)
     assert found["delta_max"] == pytest.approx(0.6, abs=1e-5)
+    assert found["mu_min"] == pytest.approx(1.0, abs=1e-5)
 
 
 def test_sp_coarse_or_short_sweep_fails(tmp_path, post):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from hemla.ngspice import MeasurementError, read_wrdata
-from hemla.sparams import check_span, check_steps, db, highest, lowest, rollett, stability
+from hemla.sparams import check_span, check_steps, db, edwards_sinsky, highest, lowest, mu_lowest, rollett, stability
 
 
 def test_reflection_sign_and_magnitude(ngspice):
@@ -68,6 +68,51 @@ def test_stability_worst_first_and_last(worst):
     assert k_min == pytest.approx(0.5015625)
     assert delta_max == pytest.approx(0.55)
     assert k_at == delta_at == frequency[worst]
+
+
+def test_mu_of_a_matched_attenuator():
+    # S11 = S22 = 0: mu = 1 / |S12 S21| = 1 / a^2
+    a = 10 ** (-6 / 20)
+    assert edwards_sinsky(0, a, a, 0) == pytest.approx(1 / a ** 2)
+    assert edwards_sinsky(0, a, a, 0) == pytest.approx(3.98107, abs=1e-5)
+
+
+def test_mu_of_a_stable_amplifier():
+    # Delta = -0.04 - 0.15j, S22 - Delta conj(S11) = -0.225 - 0.02j, so mu = 0.75 / (0.225887 + 0.04)
+    s = (0.5j, 4.0, 0.01, -0.3)
+    assert edwards_sinsky(*s) == pytest.approx(2.82074, abs=1e-5)
+    k, delta = rollett(*s)
+    assert k > 1 and delta < 1
+
+
+def test_mu_where_k_alone_passes():
+    # Delta = 0.25 + 0.8: K is 1.0016, but |Delta| > 1, and mu = 0.75 / (0.025 + 0.8) says so alone
+    assert edwards_sinsky(0.5, 4.0, -0.2, 0.5) == pytest.approx(0.909091, abs=1e-6)
+    assert rollett(0.5, 4.0, -0.2, 0.5)[0] > 1
+
+    # With S12 positive, Delta = 0.25 - 0.8 and mu = 0.75 / (0.775 + 0.8)
+    assert edwards_sinsky(0.5, 4.0, 0.2, 0.5) == pytest.approx(0.476190, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [0, -1])
+def test_mu_worst_first_and_last(worst):
+    frequency = np.geomspace(1e8, 2e10, 6)
+    a = 10 ** (-6 / 20)
+    s11, s21, s12, s22 = (np.full(6, value, dtype=complex) for value in (0, a, a, 0))
+    s11[worst], s21[worst], s12[worst], s22[worst] = 0.5, 4.0, 0.2, 0.5
+    s11[2], s21[2], s12[2], s22[2] = 0.5, 4.0, -0.2, 0.5
+    mu_min, mu_at = mu_lowest(frequency, s11, s21, s12, s22)
+    assert mu_min == pytest.approx(0.476190, abs=1e-6)
+    assert mu_at == frequency[worst]
+
+
+def test_garbled_mu_input_fails():
+    with pytest.raises(MeasurementError, match="undefined"):
+        mu_lowest([1e9], [1.0], [0.0], [0.0], [1.0])
+    with pytest.raises(MeasurementError, match="differ in length"):
+        mu_lowest([1e9, 2e9], [0.0], [0.5], [0.5], [0.0])
+    with pytest.raises(MeasurementError, match="nan or infinite"):
+        mu_lowest([1e9, 2e9], [0.0, np.nan], [0.5, 0.5], [0.5, 0.5], [0.0, 0.0])
 
 
 def test_undefined_k_fails():
