@@ -5,41 +5,54 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sizing typ corners sweep-temp model datasheet twotone layout rules check test signoff clean
+.PHONY: requirements sizing typ corners sweep-temp model datasheet twotone layout rules check test signoff clean
 
-sizing: layout
-	$(PYTHON) -m hemla.sizing
+sizing: requirements layout
+	@echo "make sizing: width and current sweep of M1 and M2, Cex sweep, the whole amplifier's noise fit and coils, about 2 minutes with JOBS=2"
+	$(PYTHON) -m hemla.sizing --jobs $(JOBS)
 
-typ: layout
+typ: requirements layout
+	@echo "make typ: sp, noise and startup at tt through signoff sim, about 40 seconds with JOBS=2"
 	signoff sim signoff/hemla.toml sp noise startup --corner tt --samples 0 -j $(JOBS) --out build/typ
 
-corners: layout
+corners: requirements layout
+	@echo "make corners: sp, noise and startup at ss_hot, ss_cold, ff_hot and ff_cold through signoff sim, about 1 minute with JOBS=2"
 	signoff sim signoff/hemla.toml sp noise startup --corner ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j $(JOBS) --out build/corners
 
-model: layout
+model: requirements layout
+	@echo "make model: the model bench at tt through signoff sim, about 20 seconds"
 	signoff sim signoff/hemla.toml model --corner tt --samples 0 -j 1 --out build/model-run
+	@echo "make model: the model's report and error budget, about 1 minute"
 	$(PYTHON) -m hemla.model --from build/model-run/spec/model/tt --folder build/model --budget --json build/model/model.json
 
-datasheet: layout model
+datasheet: requirements layout model
+	@echo "make datasheet: every bench at every corner, then the Touchstone fits and plots, about 3 minutes with JOBS=2 (an estimate from its parts)"
 	$(PYTHON) -m hemla.datasheet --jobs $(JOBS)
 
-twotone: layout
+twotone: requirements layout
+	@echo "make twotone: the model bench at tt, ss_hot and ss_cold through signoff sim, about 35 seconds with JOBS=2"
 	signoff sim signoff/hemla.toml model --corner tt,ss_hot,ss_cold --samples 0 -j $(JOBS) --out build/twotone-model
+	@echo "make twotone: 18 two-tone transients on the extracted core, about 25 minutes with JOBS=2 (an estimate from the recorded run times)"
 	$(PYTHON) -m hemla.twotone build/twotone-model/spec/values.csv --jobs $(JOBS)
 
-sweep-temp: layout
+sweep-temp: requirements layout
+	@echo "make sweep-temp: noise and sp at tt in 5 C steps through signoff sim, about 35 seconds with JOBS=2"
 	$(PYTHON) -m hemla.sweep --corner tt --cores $(JOBS)
+
+# Install the Python packages, as CI does, so that a fresh machine runs every target
+requirements:
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
 
-rules: layout
+rules: requirements layout
 	$(PYTHON) -m layout.rules build/gds/lna_core.gds
 
-test:
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: requirements layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

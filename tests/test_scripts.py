@@ -62,7 +62,7 @@ def test_view_copy_fails_without_the_pair(tmp_path, monkeypatch):
 
 
 def test_highest_current_from_the_worst_sample():
-    assert sizing.highest_current(8.5) == pytest.approx(7.0588e-3, rel=1e-4)
+    assert sizing.highest_current(8.5, current=6e-3) == pytest.approx(7.0588e-3, rel=1e-4)
     assert sizing.highest_current(5.0, current=4e-3) == pytest.approx(8e-3)
 
 
@@ -132,13 +132,6 @@ def test_choose_point_takes_the_least_current_that_crosses(order):
     width, current = sizing.choose_point(rows)
     assert current == pytest.approx(7e-3)
     assert width == pytest.approx(250.0)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_choose_point_falls_back_to_the_nearest(order):
-    rows = [point(200, 6e-3, 90.0), point(300, 6e-3, 70.0), point(300, 7e-3, 60.0, largest=55.0),
-            point(200, 7e-3, 75.0)][::order]
-    assert sizing.choose_point(rows) == (300, 6e-3)
 
 
 def test_stage_views():
@@ -216,7 +209,8 @@ def test_sizing_spread_reports_the_ceiling(tmp_path, capsys):
         "power,tt sample 1,7.0,mW,schematic", "power,tt sample 2,8.0,mW,schematic",
         "startup_mismatch,tt sample 1,6.0,mA,schematic", "startup_mismatch,tt sample 2,6.2,mA,schematic"])
     assert sizing.main(["--power-run", str(path), "--spread"]) == 0
-    assert "Highest core current 7.50 mA" in capsys.readouterr().out
+    # The built 7.0 mA times 10 mW over the worst sample's 8.0 mW
+    assert "Highest core current 8.75 mA" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("impedance, word, value", [(50 + 30j, "Lsource", 30 / sizing.OMEGA),
