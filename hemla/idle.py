@@ -25,14 +25,7 @@ def deck(root=runner.ROOT):
 .include {root}/models/pad.sp
 .include {root}/models/package.sp
 .param vdd=1.2
-Vsupply supply 0 pwl(0 0 10u {{vdd}})
-Xpackage supply 0 vdd vss package
-Xpadin rfin vdd vss pad
-Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
-Rsource rfin 0 50
-Rload rfout 0 50
-.control
+{runner.packaged("pwl(0 0 10u {vdd})")}.control
 save {' '.join(vectors)}
 tran 5n 30u
 set wr_singlescale

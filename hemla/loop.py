@@ -208,17 +208,7 @@ def testbench(netlist, root=runner.ROOT):
 .include {root}/models/pad.sp
 .include {root}/models/package.sp
 {top}
-* Supply and package
-Vsupply supply 0 {{vdd}}
-Xpackage supply 0 vdd vss package
-
-* Pads and amplifier, with Ls on its own bond to the board
-Xpadin rfin vdd vss pad
-Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 {TOP}
-Rsource rfin 0 50
-Rload rfout 0 50
-"""
+{runner.packaged()}"""
 
 
 def run(folder, header, netlist, root=runner.ROOT):

@@ -60,14 +60,7 @@ def operating_point(corner, folder, root=None):
 .include {root}/models/pad.sp
 .include {root}/models/package.sp
 .param vdd=1.2
-Vsupply supply 0 {{vdd}}
-Xpackage supply 0 vdd vss package
-Xpadin rfin vdd vss pad
-Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
-Rsource rfin 0 50
-Rload rfout 0 50
-.control
+{runner.packaged()}.control
 op
 """ + "".join(f"print {probe}\n" for probe in probes) + ".endc\n"
     log = runner.run(folder, "operating point", body, corner)

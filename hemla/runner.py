@@ -58,6 +58,13 @@ def body_of(deck, root=ROOT):
     return text.split("\n", 1)[1]
 
 
+def packaged(supply="{vdd}"):
+    """The whole amplifier as the testbenches hold it: supply, package, pads, Ls's own bond and 50 ohm at each port."""
+    return (f"Vsupply supply 0 {supply}\nXpackage supply 0 vdd vss package\n"
+            "Xpadin rfin vdd vss pad\nXpadout rfout vdd vss pad\nXdut rfin rfout vdd vss 0 lna\n"
+            "Rsource rfin 0 50\nRload rfout 0 50\n")
+
+
 def run(folder, title, body, corner=None, temp=None, vdd=None, params=(), header_text=None):
     """Write and run one deck in folder; return the log text, or raise on any ngspice error.
 
