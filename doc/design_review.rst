@@ -3,8 +3,10 @@ Design review
 
 Before design work, concrete cases were worked through the plan by hand
 (headroom, range, stability and start-up at the worst corner, and the budgets).
-A second reading of the plan added R2.1, and a review of the first circuit added
-R3.1 to R3.5. The table keeps each case that held, its severity, the fix, what
+A second reading of the plan added R2.1, a review of the first circuit added
+R3.1 to R3.5, a review of the signed-off amplifier added R4.1 to R4.12, and a
+review of the plan for the package, the drawn blocks and the modes added R5.1
+to R5.4. The table keeps each case that held, its severity, the fix, what
 covers it now, and its state. Figures are from the runs named in the last
 column, all on 2026-12-24. Rows that name the extracted core simulate the
 netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
@@ -25,8 +27,8 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - high
      - The model cascades every noise source of the bench at the die
        temperature. The rppd feed is 20 kohm (``bias_mirror``).
-     - The model_nf_agreement row at every corner: 0.0025 dB worst (ss_hot) on
-       the extracted core (``doc/runs/model_corners.txt``). The cascade is
+     - The model_nf_agreement row at every corner: 0.007 dB worst (ff_hot) on
+       the extracted core with the package (``doc/runs/signoff_hemla.txt``). The cascade is
        tested on a matched pad, by Friis and on a lossless element
        (``tests/test_twoport.py``). Closed.
    * - DR2
@@ -46,16 +48,17 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - high
      - Ls and Lg are solved from the simulated input impedance of the whole
        amplifier, M1 and M2 together at bias (``make sizing``, last step).
-     - The s11 row at every corner: -18.26 dB worst (ff_cold) on the extracted
-       core (``doc/runs/signoff_hemla.txt``).
+     - The s11 row at every corner: -12.19 dB worst (ff_hot) on the extracted
+       core with the package (``doc/runs/signoff_hemla.txt``).
    * - DR4
      - ``pre_layout=0`` removes about a third of M1's Cgs, and S11 reads -7 to
        -9 dB on the extracted core.
      - high
      - Lg and Ls are re-derived on the extracted core through ``signoff sim``
-       (``python3 -m hemla.coils``). Lg 2.5 nH and Ls 0.5 nH hold both views.
-     - ``doc/runs/coils.txt``: S11 is -18.45 dB or better on the extracted core
-       and -19.25 dB or better on the schematic at every corner. Closed.
+       (``python3 -m hemla.coils``), now with the package. Lg 2.3 nH and Ls
+       0.5 nH hold both views.
+     - ``doc/runs/coils.txt``: S11 is -12.19 dB or better on the extracted core
+       and -12.69 dB or better on the schematic at every corner. Closed.
    * - DR5
      - The bond wire and the vdd decap resonate with a Q near 18, and a coarse
        sweep steps over the dip in K.
@@ -63,18 +66,19 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - The decap has a damped branch (30 pF behind its rppd) beside 10 pF
        undamped. K and Delta are taken on steps of at most 1 % (240 points a
        decade, checked by ``hemla.sparams.check_steps``).
-     - The rollett_k and rollett_delta rows at every corner, on the extracted
-       core: K at least 1.33 (ff_cold), \|Delta\| at most 0.9971. The drawn
-       pair's drain coupling needed a damped cascode gate first
-       (``doc/failures/cascode-colpitts.rst``).
+     - The rollett_k, rollett_delta and mu rows at every corner, on the
+       extracted core with the package: K at least 1.039 (ff_cold),
+       \|Delta\| at most 0.9971, mu at least 1. The drawn pair's drain coupling
+       needed a damped cascode gate first (``doc/failures/cascode-colpitts.rst``).
    * - DR6
      - A slow ramp starts the reference through junction currents, so a dead
        start-up passes.
      - high
      - The startup testbench adds a release from the zero-current state (nbias
        at 0, pbias at vdd, by ``.ic``) and prints idd_ma for both runs.
-     - The [[fault]] ``startup_dead`` (XMS1's gate on vss) is caught by the
-       startup_current row: 4.3 uA at ss_cold.
+     - The [[fault]] entries ``startup_dead`` and ``startup_dead_time`` (XMS1's
+       gate on vss) are caught by the startup_current row (4.3 uA at ss_cold)
+       and, since R4.2, by the startup_time row (1000 us).
    * - DR7
      - Coil loss with temperature, the replica's drain voltage, rppd and
        velocity saturation add up to more than 2 dB of S21 drift.
@@ -83,22 +87,24 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        unit device has M1's W/L and current density. Its length is 1.04 um,
        not M1's 0.13 um, because the short pair set most of the core current's
        spread (``doc/failures/core-current-spread.rst``).
-     - The s21_drift row on the extracted core: 0.51 dB worst (ss_hot). ``make sweep-temp``
-       on the extracted core at tt (``doc/runs/sweep_temp_tt_extracted.txt``):
-       S21 from 12.12 dB at -40 C to 12.55 dB between 70 and 85 C.
+     - The s21_drift row on the extracted core with the package: 0.24 dB
+       worst (ss_hot and ss_cold, ``doc/runs/signoff_hemla.txt``). ``make
+       sweep-temp`` on the extracted core at tt before the package
+       (``doc/runs/sweep_temp_tt_extracted.txt``): S21 from 12.12 dB at -40 C
+       to 12.55 dB between 70 and 85 C.
    * - DR8
      - Constant gm makes Vov largest when hot, so M1 can leave saturation at
        ss_hot.
      - medium
      - Headroom is read from the operating point at ss_hot, at ff with 1.08 V
        and 105 C, and at ss_cold for the reference.
-     - ``doc/runs/corner_ss_hot.txt`` and ``crossing_*.txt``: M1 has 1.51
-       Vdsat at ss_hot and 1.15 Vdsat at ff, 1.08 V, 105 C, short of the plan's
-       2, where gm is 67.9 mS and gds 8.2 mS against 60.2 and 4.2 mS at tt.
-       Every row keeps its margin there (S21 11.93 dB, NF 2.07 dB, S11
-       -19.5 dB, schematic). Open (pending: headroom-m1). Mbc sits at 0.87
-       Vdsat at ff, wcs, -40 C with the mirror ratio intact (pending:
-       crossing-mbc).
+     - ``doc/runs/corner_ss_hot.txt`` and ``crossing_*.txt`` with the package
+       and the 140 um output mirror: M1 has 1.38 Vdsat at ss_hot and 1.03
+       Vdsat at ff, 1.08 V, 105 C, short of the plan's 2, where gm is 73.0 mS
+       and gds 10.5 mS, and Mb sits at 0.90 Vdsat. Every row keeps its margin
+       there (S21 11.74 dB, NF 1.96 dB, S11 -12.65 dB, schematic). Open
+       (pending: headroom-m1). Mbc sits at 0.97 Vdsat at ff, wcs, -40 C
+       (pending: crossing-mbc).
    * - DR9
      - A slip in the feed moves no figure of the model, and a slip in M1 moves
        the model and the bench together.
@@ -126,8 +132,8 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        beside it.
      - The own row s21_budget (at least 11 dB, the plan's worst-corner budget)
        and the [[fault]] ``decap_damped_only``, which that row catches on the
-       extracted core at all five corners (9.21 dB at ss_cold,
-       ``doc/runs/signoff_hemla.txt``).
+       extracted core at all five corners (9.75 dB at ss_cold with the
+       package, ``signoff sim`` on the patched copy, 2026-12-24).
    * - R3.1
      - The model would take M1's noise parameters from the sizing fit, which
        already holds Lg, Ls and M2, and cascade them again: 0.5 to 0.6 dB high
@@ -147,7 +153,7 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - A fault inside the drawn core patches ``cells/lna_core.sp`` and
        ``layout/lna_core.py`` together and is rebuilt by ``make layout``.
      - ``decap_damped_only`` (cell and layout, LVS still matches, s21_budget
-       at 9.21 dB at ss_cold in the fault run) and
+       at 9.75 dB at ss_cold on the patched copy) and
        ``replica_finger_missing`` (layout only, caught by LVS in
        ``signoff/lna_core.toml``). Both are [[fault]] entries that signoff
        plants in a copy.
@@ -165,9 +171,11 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        constant-gm bias gives the least current per gm.
      - medium
      - The recorded two-tone run covers tt, ss_hot and ss_cold.
-     - ``doc/runs/twotone.txt``: 2.65, 1.13 and 2.06 dBm at tt, ss_hot and
-       ss_cold on the extracted core, so ss_hot is lowest, not ss_cold. The
-       model reads 6.4 to 8.7 dB high (pending: model-iip3-two-tone,
+     - ``doc/runs/twotone.txt``, with the package: single points at -25 dBm a
+       tone give 3.4, 1.6 and 2.6 dBm at tt, ss_hot and ss_cold on the
+       extracted core, so ss_hot is lowest, not ss_cold. The five-point fit
+       stops on its slope check at tt. The model reads 6 to 8 dB high
+       (pending: model-iip3-two-tone,
        ``doc/failures/model-iip3-optimistic.rst``).
    * - R3.5
      - Ropt was sized on the default device view, while every binding row
@@ -180,3 +188,145 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        on the schematic, 76.2 ohm on the extracted core). Extraction adds
        wiring and coupling to the gate and source that ``pre_layout=0`` alone
        leaves out, so the extracted figure sits below both device views.
+   * - R4.1
+     - Every testbench returned the die's vss to an ideal node. With 0.25 nH
+       and 0.125 ohm of ground, K falls to 0.85 at tt and 0.64 at ss_cold.
+     - high
+     - Every testbench carries ``models/package.sp``: the die's vss through
+       0.2 nH and 0.1 ohm, Ls and Ccas on their own return (lsret). The
+       reference's output mirror is widened to 140 um, and Lg is 2.3 nH.
+     - The rollett_k, rollett_delta, mu and kick rows at every corner on the
+       extracted core: K at least 1.039, mu at least 1, kick ratio at most
+       4.0e-7 (``doc/runs/package_corners.txt``). With 0.4 nH and 0.2 ohm, K is
+       at least 1.034 (``doc/runs/package_0n4.txt``). The kick testbench reads
+       0.986 on a tank made to oscillate (``doc/runs/kick_check.txt``). The
+       margin of K at 20 GHz is set by the pads sharing the die's vss
+       (``doc/failures/package-ground.rst``).
+   * - R4.2
+     - settle_us came from the supply ramp, where junction currents start the
+       reference late, so a dead start-up read 9.53 us against 9.24 us intact.
+     - high
+     - settle_us is taken from the release from the zero-current state against
+       the ramp run's final current, on the same amplifier, and a release that
+       never settles reads 1000 us (``hemla/startup.py``).
+     - The [[fault]] entries ``startup_dead`` and ``startup_dead_time`` fail
+       both start-up rows at ss_cold: 0.0043 mA and 1000 us
+       (``doc/runs/startup_fault_ss_cold.txt``). Intact, the release settles in
+       0.32 us at ss_cold, the slowest corner (``doc/runs/signoff_hemla.txt``).
+   * - R4.3
+     - The reference's loop stability was only claimed in a comment.
+     - medium
+     - A loop command bench breaks the positive loop at the mirror PMOS's
+       gate, found by its connections, on the whole amplifier at bias, and
+       reads the return ratio from 1 kHz to 10 GHz by double injection.
+     - The own row reference_loop (at most 0.6) at every corner: 0.443 worst
+       (ss_hot), largest at 1 kHz (``doc/runs/loop_corners.txt``). At ff with
+       wcs passives, 1.32 V and -40 C, kick sits at 79 mV and XMS1 carries
+       1e-5 of the branch current, so the start-up is off
+       (``doc/runs/startup_idle.txt``).
+   * - R4.4
+     - Sign-off extracts capacitance only, and wiring resistance costs 0.67 dB
+       of NF and 1.2 dB of S21 at tt. M1's gate reaches its fingers through
+       7 to 13 ohm.
+     - high
+     - The redraw of the core with a gate bus, straps and printed path
+       resistances, and a recorded run with ``parasitics = "rc"``.
+     - Later: the step that redraws the core. The core is not redrawn here.
+       Open (pending: core-redraw).
+   * - R4.5
+     - The finger strips and the mid bar carry 1.06 and 2.07 mA/um at the
+       highest core current, over the kit's 1 and 2 mA/um.
+     - medium
+     - Straps, a wider mid bar or a merged-diffusion cascode in the redraw.
+     - Later: the redraw, at the highest core current of any corner or
+       crossing, which is now 9.20 mA at ff, 1.08 V, 105 C with the wider
+       output mirror (``doc/runs/oppoint_ff_1v08_105c.txt``, schematic). Open
+       (pending: core-redraw).
+   * - R4.6
+     - The replica Mb sees other surroundings than M1 in the drawn core.
+     - medium
+     - Mb between M1's fingers, or at its end with dummies on both sides, in
+       the redraw.
+     - Later: the redraw and its mismatch run. Open (pending: core-redraw).
+   * - R4.7
+     - The ptap ring is the core's only substrate tie, and Metal5 under the MIM
+       array is over its density maximum.
+     - medium
+     - Ties around Cin, Rfeed and the decap, and Metal5 within M5.k, in the
+       redraw.
+     - Later: ``make rules`` and a recorded density run on the redrawn core.
+       Open (pending: core-redraw).
+   * - R4.8
+     - The model's NF agreement checks a partition of the netlist, not a model.
+     - high
+     - The model from the FET's noise currents and their correlation.
+     - Later: the model's rebuild. Open (pending: model-fet-equations). The
+       blocks keep an ideal ground, and the packaged amplifier's S21 sits
+       0.43 dB (schematic) to 0.71 dB (extracted) under the model's at tt
+       (``doc/failures/model-package-ground.rst``, pending:
+       model-package-ground).
+   * - R4.9
+     - The textbook Zin line is fed and explained wrongly.
+     - medium
+     - The pi form with each step printed.
+     - Later: the model's rebuild. Open (pending: model-fet-equations).
+   * - R4.10
+     - The model's IIP3 is 7 to 9 dB high, and its diagnosis misreads an
+       element.
+     - high
+     - A Volterra analysis and a two-tone run at all five corners.
+     - Later: the model's rebuild. Open (pending: model-iip3-two-tone).
+   * - R4.11
+     - The sizing note blamed M1's source junction for capping Re(Zin), and
+       the whole-amplifier fit left out the input pad.
+     - medium
+     - The note is rewritten on measurements that take each candidate out
+       alone: Cgd caps the peak (47.1 ohm at 450 um and 6 mA, 191.9 ohm with
+       Cgd cancelled, 47.9 ohm without the junction). The fit includes the
+       pad and the package.
+     - ``doc/failures/ropt-through-lg.rst`` and ``doc/runs/sizing_zin_study_tt.txt``.
+       Zopt at rfin with the pad is 71.5 + j24.9 ohm (schematic) and 68.0 +
+       j20.7 ohm (extracted) as built (``doc/runs/sizing_amplifier_tt.txt``).
+       The Cex route costs 2.2 dB of NF and 4.9 dB of S21 at ss_cold
+       (``doc/runs/sizing_cex_ss_cold.txt``). 250 um beats 300 um by 0.03 dB at
+       ss_hot at the power ceiling, under the 0.05 dB that would call for a
+       redraw (``doc/runs/sizing_ceiling_ss_hot.txt``). Open (pending:
+       sizing-ropt).
+   * - R4.12
+     - A user designs with the model's IIP3 and cannot integrate the part from
+       the datasheet.
+     - medium
+     - The datasheet and README rewritten for integration.
+     - Later: with the model's rebuild. Open (pending: datasheet-integration).
+       The datasheet's port table now names lsret and the package.
+   * - R5.1
+     - With Ls on its own bond and Ccas on the die's vss, K is 0.58 at
+       ss_cold.
+     - high
+     - Ccas returns to lsret through a new lna_core port, in the cell and the
+       layout (LVS matches). The supply decap stays on the die's vss.
+     - On a copy with Ccas on the die's vss, K is 0.735 at tt and 0.41 at
+       ss_cold with 0.4 nH (``doc/runs/ccas_on_vss.txt``, schematic). With the
+       decap on lsret, K is 0.950 at tt (``doc/runs/package_variants.txt``).
+       The rollett_k and mu rows hold at every corner as built.
+   * - R5.2
+     - The band bank costs more than budgeted and may buy nothing against a
+       fixed Ld.
+     - high
+     - The bank is kept only where it beats the best fixed Ld.
+     - Later: the step that adds the second band. Open (pending: band).
+   * - R5.3
+     - The 11 dB S21 row does not close on the package with the bank.
+     - high
+     - The package and the Ccas return first, then Lg and Ls re-derived, then
+       the band work from that budget.
+     - The s21_budget row on the package: 11.59 dB worst (ss_cold) with Lg
+       2.3 nH, Ls 0.5 nH and the 140 um output mirror
+       (``doc/runs/package_corners.txt``). The bank's cost is later work (pending:
+       band).
+   * - R5.4
+     - Holding the start-up off in power-down draws current.
+     - medium
+     - An en-gated NMOS in series with XMS1's source, and the vcas stack opened
+       at its top.
+     - Later: the step that adds the enable. Open (pending: enable).

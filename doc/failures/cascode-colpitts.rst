@@ -6,7 +6,7 @@ Seen
 The first extraction of the drawn core (``signoff sim signoff/hemla.toml sp
 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold``, extracted core, 2026-12-24) gave
 Rollett K of 0.74 at ss_cold and 0.89 at ff_cold, both at 20.1 GHz, the top of
-the sweep, and 1.008 at tt. |S22| passed 1 there. The schematic of the same
+the sweep, and 1.008 at tt. \|S22\| passed 1 there. The schematic of the same
 day, without wire loads, held K at 2.1 or more at every corner.
 
 Cause

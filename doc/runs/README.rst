@@ -35,7 +35,23 @@ on the schematic.
      - ``signoff sim ... startup --corner ss_cold`` on a copy with
        ``tests/faults/startup_dead.patch``
      - The ramp starts the faulty reference through junction currents, the
-       release from the zero-current state stays at 4.3 uA
+       release from the zero-current state stays at 4.3 uA and never settles
+       (settle_us 1000 us), so startup_current and startup_time both fail
+   * - ``startup_corners.txt``
+     - ``signoff sim signoff/hemla.toml startup --corner
+       tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2``
+     - Start currents, power and the release's settling time at the five
+       corners, with 20 mismatch samples at each
+   * - ``startup_idle.txt``
+     - ``python3 -m hemla.idle NAMES``, then ``python3 -m hemla.crossings
+       ff_wcs_cold``
+     - Kick's voltage and XMS1's current against the reference's after the
+       ramp, at the crossings and corners; the start-up is off at all of them
+   * - ``loop_corners.txt``
+     - ``signoff sim signoff/hemla.toml loop --corner
+       tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2``
+     - The return ratio of the reference's positive loop at the five corners,
+       and its magnitude from 1 kHz to 10 GHz
    * - ``sizing_current.txt``, ``sizing_current_prelayout0.txt``
      - ``python3 -m hemla.sizing [--view pre_layout=0]`` (tt)
      - The second sizing attempt: width and core current (6.0 to 7.0 mA,
@@ -54,6 +70,12 @@ on the schematic.
    * - ``power_tt_20_long_pair.txt``, ``mismatch_tt_300_long_pair.txt``
      - the same with ``--schematic``
      - The same with the 1.04 um reference pair
+   * - ``power_tt_20_package.txt``
+     - ``signoff sim signoff/hemla.toml startup --corner tt --samples 20``,
+       then ``python3 -m hemla.sizing --power-run ... --spread``
+     - Supply power and current over the power row's 20 samples with the
+       package and the 140 um output mirror, and the ceiling that
+       ``make sizing`` takes from them
    * - ``mismatch_contributors.txt``
      - ``signoff sim ... startup --samples 100`` on copies of the project
      - The spread of each device group alone, the reference pair at four
@@ -75,11 +97,36 @@ on the schematic.
    * - ``crossing_ff_1v08_hot_short_pair.txt``, ``corner_ss_hot_short_pair.txt``
      - the same with ``--source`` on a copy with the 0.13 um reference pair
      - M1's headroom and the rows before the reference pair was lengthened
-   * - ``coils.txt``
+   * - ``coils.txt``, ``coils_6ma.txt``
      - ``python3 -m hemla.coils``
-     - Lg and Ls for Zin = 50 ohm at 5.25 GHz on the extracted core, then S11,
-       S21 and S22 on both views at every corner, for that point and for the
-       coils in ``cells/lna.sp``
+     - Lg and Ls for Zin = 50 ohm at 5.25 GHz on the extracted core with the
+       package, then S11, S21 and S22 on both views at every corner, for that
+       point and for the coils in ``cells/lna.sp`` (``coils_6ma.txt``: before
+       the reference's output mirror was widened)
+   * - ``package_corners.txt``
+     - ``signoff sim signoff/hemla.toml sp kick``
+     - S-parameters, K, ``|Delta|``, mu and the kick ratio at every corner with the
+       package, on the extracted core
+   * - ``package_0n4.txt``
+     - the same sp run with ``--at lground=0.4n --at rground=0.2``
+     - The margin case with half the downbonds: K, mu, S21 and S11 at every
+       corner
+   * - ``ccas_on_vss.txt``
+     - ``signoff sim ... sp kick --schematic`` on a copy with Ccas on the die's
+       vss
+     - The potentially unstable amplifier that Ccas on lsret cures
+   * - ``package_variants.txt``
+     - ``signoff sim ... sp`` on copies, one change each
+     - The pads returned to the board, the decap on lsret, and Rdamp at 0 and
+       10 ohm, against the circuit as built
+   * - ``kick_check.txt``
+     - ``signoff sim ... kick`` on copies with a negative conductance across
+       the drain tank
+     - The kick testbench on a damped tank and on one that oscillates
+   * - ``vcas_weak_trial.txt``
+     - ``python3 -m hemla.oppoint`` on copies with a narrower Mweak
+     - M1's, Mb's and Mbc's headroom at the hot and the cold crossing against
+       the width of the vcas stack's bottom device
    * - ``sizing_final.txt``
      - ``make sizing`` (tt)
      - The width and current sweep, the whole amplifier's noise parameters at
@@ -106,10 +153,39 @@ on the schematic.
      - The model fault moves the model's NF and the testbench's past 4.0 dB
        together
    * - ``twotone.txt``
-     - ``make twotone`` (``python3 -m hemla.twotone``)
-     - Two-tone IIP3 on the extracted core at tt, ss_hot and ss_cold, five
-       powers each, with the settling check and the model's IIP3 beside it
+     - ``python3 -m hemla.twotone ... --powers=-30,-27.5,-25,-22.5,-20``
+     - Two-tone IIP3 on the extracted core with the package at tt, ss_hot and
+       ss_cold, five powers each, with the settling check and the model's IIP3
+       beside it
+   * - ``twotone_package_low_powers.txt``
+     - ``make twotone`` (``python3 -m hemla.twotone``, -35 to -25 dBm)
+     - The first two-tone run with the package, stopped by its slope check at
+       tt, where IM3 at the lowest powers nears the simulator's floor
    * - ``twotone_diagnosis.txt``
      - ``python3 -m hemla.twotone --corners tt`` on copies with the deck changed
      - Which nonlinearity the model leaves out: the pads, the drain's swing and
        the gate network each taken away in turn
+   * - ``sizing_zin_study_tt.txt``, ``sizing_zin_study_tt_prelayout0.txt``
+     - ``python3 -m hemla.sizing --zin-study 450 --currents 6.0 [--view
+       pre_layout=0]`` (tt)
+     - What caps the largest Re(Zin): each candidate taken out alone at 450 um,
+       then M1's capacitances and the peak against width
+   * - ``sizing_ceiling_ss_hot.txt``
+     - ``python3 -m hemla.sizing --corner ss_hot --ceiling --no-coils``
+     - NF at 50 ohm against width at the current that the power row's worst
+       sample allows, at the worst corner for noise
+   * - ``sizing_package_tt.txt``
+     - ``make sizing`` (tt)
+     - The width and current sweep with Lg's loss in the match test, then the
+       whole amplifier's Zopt at rfin on the package, both views, with and
+       without the input pad, and the coils on the extracted core
+   * - ``sizing_amplifier_tt.txt``
+     - ``python3 -m hemla.sizing --amplifier-only`` (tt)
+     - The whole amplifier's Zopt at rfin on the package with the cells as
+       built, both views, with and without the input pad, and the coils for
+       Zin = 50 ohm
+   * - ``sizing_cex_ss_cold.txt``
+     - ``signoff sim ... sp noise --corner ss_cold`` and ``python3 -m
+       hemla.sizing --amplifier-only`` on copies with Cex in ``cells/lna.sp``
+     - The Cex route on the extracted core with the package: Ropt at rfin,
+       NF, S21 and S11 at 0, 248 and 905 fF with Lg and Ls solved again
