@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hemla import runner
+from hemla.blocks import lna_top
 from hemla.ngspice import MeasurementError, read_log, read_wrdata
 
 CELL = "cgm_ref"
@@ -189,15 +190,13 @@ def figures(frequency, ratio, lowest=LOWEST, highest=HIGHEST):
 
 def amplifier(root=runner.ROOT):
     """Coil values and the lna subcircuit of cells/lna.sp, and the path of the reference inside the testbench."""
-    text = (Path(root) / "cells" / f"{TOP}.sp").read_text()
-    params = re.findall(r"(?m)^\.param .*$", text)
-    start, _, end, _, body = subcircuit(text, TOP)
+    text = lna_top(root)
+    body = subcircuit(text, TOP)[4]
     references = [statement.split()[0].lower() for statement in body
                   if statement.split()[0][0] in "Xx" and [word for word in statement.split() if "=" not in word][-1].lower() == CELL]
     if len(references) != 1:
         raise MeasurementError(f"the {TOP} subcircuit holds {len(references)} instances of {CELL}, not one")
-    lines = text.split("\n")
-    return "\n".join(params + lines[start:end + 1]) + "\n", f"xdut.{references[0]}"
+    return text, f"xdut.{references[0]}"
 
 
 def testbench(netlist, root=runner.ROOT):
