@@ -6,12 +6,12 @@ Hemla S21 drift over temperature
 
 * Supply and package
 Vsupply supply 0 {vdd}
-Xpackage supply 0 vdd vss package
+Xpackage supply 0 vdd vss lsret package
 
-* Pads and amplifier, with Ls on its own bond to the board
+* Pads and amplifier; lsret reaches the board through its own bond in the package
 Xpadin rfin vdd vss pad
 Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
+Xdut rfin rfout vdd vss lsret lna
 
 * 50 ohm ports
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -6,12 +6,12 @@ Hemla drain kick
 
 * Supply and package
 Vsupply supply 0 {vdd}
-Xpackage supply 0 vdd vss package
+Xpackage supply 0 vdd vss lsret package
 
-* Pads and amplifier, with Ls on its own bond to the board
+* Pads and amplifier; lsret reaches the board through its own bond in the package
 Xpadin rfin vdd vss pad
 Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
+Xdut rfin rfout vdd vss lsret lna
 Rsource rfin 0 50
 Rload rfout 0 50
 

@@ -6,12 +6,12 @@ Hemla noise figure
 
 * Supply and package
 Vsupply supply 0 {vdd}
-Xpackage supply 0 vdd vss package
+Xpackage supply 0 vdd vss lsret package
 
-* Pads and amplifier, with Ls on its own bond to the board
+* Pads and amplifier; lsret reaches the board through its own bond in the package
 Xpadin rfin vdd vss pad
 Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
+Xdut rfin rfout vdd vss lsret lna
 
 * Source resistor at 290 K whatever the die temperature, and a noiseless load.
 * ngspice 45 takes a resistor's temp as an offset from TNOM (27 C) for its noise, so -10.15 gives 290 K where 16.85 would give 317 K

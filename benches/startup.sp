@@ -8,10 +8,10 @@ Hemla start-up of the bias reference
 * One amplifier runs both, so a mismatch sample settles against its own running current.
 Vramp supply step pwl(0 0 10u {vdd * (1 - held)})
 Vheld step 0 {vdd * held}
-Xpackage supply 0 vdd vss package
+Xpackage supply 0 vdd vss lsret package
 Xpadin rfin vdd vss pad
 Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
+Xdut rfin rfout vdd vss lsret lna
 Rsource rfin 0 50
 Rload rfout 0 50
 

@@ -6,12 +6,12 @@ Hemla 5.25 GHz tone through the whole amplifier
 
 * Supply and package
 Vsupply supply 0 {vdd}
-Xpackage supply 0 vdd vss package
+Xpackage supply 0 vdd vss lsret package
 
-* Pads and amplifier, with Ls on its own bond to the board
+* Pads and amplifier; lsret reaches the board through its own bond in the package
 Xpadin rfin vdd vss pad
 Xpadout out vdd vss pad
-Xdut rfin out vdd vss 0 lna
+Xdut rfin out vdd vss lsret lna
 
 * -40 dBm available from 50 ohm: 6.325 mV peak EMF
 Vsource src 0 dc 0 sin(0 6.325m 5.25G)

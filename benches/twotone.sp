@@ -14,12 +14,12 @@ Hemla two tones through the whole amplifier
 
 * Supply and package
 Vsupply supply 0 {vdd}
-Xpackage supply 0 vdd vss package
+Xpackage supply 0 vdd vss lsret package
 
-* Pads and amplifier, with Ls on its own bond to the board
+* Pads and amplifier; lsret reaches the board through its own bond in the package
 Xpadin rfin vdd vss pad
 Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
+Xdut rfin rfout vdd vss lsret lna
 
 * Two tones, each pin dBm available from 50 ohm
 Vtone1 tone1 0 dc 0 sin(0 {emf} {f1})
@@ -31,9 +31,8 @@ Rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save src rfout
-* Cap the step at 2 ps, about 95 points a cycle. From -35 dBm a tone up, a 1 ps cap or reltol=1e-5 moves IM3 by
-* less than 0.15 dB. At -40 dBm IM3 scatters by 0.7 dB between such settings, so the products sink into the
-* simulator's own error there.
+* Cap the step at 2 ps, about 95 points a cycle. hemla.twotone reruns every point with reltol=1e-5 and takes the
+* change of each product as the run's numerical floor.
 tran 1p $&stop $&start 2p
 wrdata twotone.txt v(src) v(rfout)
 .endc

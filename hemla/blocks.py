@@ -151,7 +151,7 @@ CORE_PORTS = ("rfin", "lg_in", "gate", "drain", "source")
 def core_bias():
     """The core and its reference at the corner's supply, with the coils' DC drops through ideal chokes."""
     return f"""Vvdd vdd 0 {{vdd}}
-Xcore rfin lg_in gate source drain ibias 0 vdd 0 lna_core
+Xcore rfin lg_in gate source drain ibias vdd 0 lna_core
 Xref ibias vdd 0 cgm_ref
 XLdc vdd drain_dc 0 coil l={{ldrain}}
 Lchoke_drain drain_dc drain {CHOKE}
@@ -343,7 +343,7 @@ def tank_deck():
     choke, so the core's own noise stays out of the tank.
     """
     return supply_and_pads("Xpadin", "Xpadout") + f"""Rsource rfin 0 50 noisy=0
-Xcore rfin lg_in gate source core_drain ibias 0 vdd 0 lna_core
+Xcore rfin lg_in gate source core_drain ibias vdd 0 lna_core
 Xref ibias vdd 0 cgm_ref
 XLg lg_in gate 0 coil l={{lgate}}
 XLs source 0 0 coil l={{lsource}}
@@ -362,7 +362,7 @@ def zin_deck():
 
 def amplifier_deck():
     """The whole amplifier between 50 ohm ports, as the sp testbench has it, across the band."""
-    return (supply_and_pads("Xpadin", "Xpadout", die_ground="vss") + "Xdut rfin rfout vdd vss 0 lna\n"
+    return (supply_and_pads("Xpadin", "Xpadout", die_ground="vss") + "Xdut rfin rfout vdd vss lsret lna\n"
             + rf_ports("rfin", coupled=False))
 
 
@@ -393,7 +393,7 @@ SWEEP_STEP = 0.002
 def dc_sweep_deck(gate_source, drain):
     """M1 and M2 with the gate swept about M1's gate-source bias, the source grounded and the drain held."""
     return f"""Vvdd vdd 0 {{vdd}}
-Xcore rfin lg_in gate 0 drain ibias 0 vdd 0 lna_core
+Xcore rfin lg_in gate 0 drain ibias vdd 0 lna_core
 Xref ibias vdd 0 cgm_ref
 Vrfin rfin 0 0
 Vlg_in lg_in 0 0

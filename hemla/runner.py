@@ -60,8 +60,8 @@ def body_of(deck, root=ROOT):
 
 def packaged(supply="{vdd}"):
     """The whole amplifier as the testbenches hold it: supply, package, pads, Ls's own bond and 50 ohm at each port."""
-    return (f"Vsupply supply 0 {supply}\nXpackage supply 0 vdd vss package\n"
-            "Xpadin rfin vdd vss pad\nXpadout rfout vdd vss pad\nXdut rfin rfout vdd vss 0 lna\n"
+    return (f"Vsupply supply 0 {supply}\nXpackage supply 0 vdd vss lsret package\n"
+            "Xpadin rfin vdd vss pad\nXpadout rfout vdd vss pad\nXdut rfin rfout vdd vss lsret lna\n"
             "Rsource rfin 0 50\nRload rfout 0 50\n")
 
 

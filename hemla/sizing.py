@@ -563,9 +563,9 @@ def amplifier_noise_deck(impedance, extracted=None, sweep="lin 1 5.25G 5.25G", i
 .include {runner.ROOT}/models/package.sp
 .param vdd=1.2
 Vsupply supply 0 {{vdd}}
-Xpackage supply 0 vdd vss package
+Xpackage supply 0 vdd vss lsret package
 {pad}Xpadout rfout vdd vss pad
-Xdut rfin rfout vdd vss 0 lna
+Xdut rfin rfout vdd vss lsret lna
 Rload rfout 0 50 noisy=0
 Vsource emf 0 dc 0 ac 1
 Rsource emf tuned {impedance.real} temp=-10.15

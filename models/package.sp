@@ -1,14 +1,18 @@
 * Hemla package
-* The die's vss returns to the board through four downbonds to the exposed paddle. Ls and the cascode gate's
-* bypass return on their own bond (lsret), which the testbenches tie to the board.
-.param lground=0.2n rground=0.1
+* Every port of the die reaches the board through its own bond: vdd on a bond wire, the die's vss on four
+* downbonds to the exposed paddle, and lsret, the return of Ls, on two downbonds of its own.
+.param lground=0.2n rground=0.1 lret=0.2n rret=0.1
 
-.subckt package supply board vdd vss
+.subckt package supply board vdd vss lsret
 * vdd bond wire
 Lvdd supply vdd_wire 1n
 Rvdd vdd_wire vdd 0.5
 
-* Downbonds, four in parallel
+* Downbonds of the die's vss, four in parallel
 Lvss vss vss_wire {lground}
 Rvss vss_wire board {rground}
+
+* Downbonds of lsret, two in parallel
+Lret lsret lsret_wire {lret}
+Rret lsret_wire board {rret}
 .ends package

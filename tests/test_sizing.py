@@ -176,7 +176,7 @@ def test_tuned_curve_cancels_the_reactance(tmp_path, monkeypatch):
 
 def test_amplifier_noise_deck_takes_the_pad_and_package():
     with_pad = sizing.amplifier_noise_deck(50)
-    assert "Xpadin" not in with_pad and "Xpackage supply 0 vdd vss package" in with_pad
+    assert "Xpadin" not in with_pad and "Xpackage supply 0 vdd vss lsret package" in with_pad
     assert "Xpadin rfin vdd vss pad" in sizing.amplifier_noise_deck(50, input_pad=True)
 
 

@@ -129,7 +129,7 @@ def test_the_fit_runs_must_repeat_the_noise_bench():
 def test_the_deck_puts_the_source_at_the_input_pad(tmp_path):
     deck = touchstone.amplifier_deck(50 - 30j, tmp_path / "lna_core.spice")
     assert "Xpadin rfin vdd vss pad" in deck
-    assert "Xpackage supply 0 vdd vss package" in deck
+    assert "Xpackage supply 0 vdd vss lsret package" in deck and "Xdut rfin rfout vdd vss lsret lna" in deck
     assert "Csource tuned rfin" in deck
     assert "noise v(rfout) Vsource lin 3 5150000000.0 5350000000.0" in deck
 
