@@ -12,19 +12,37 @@ from hemla import noise, sparams, tone
 from hemla.ngspice import MeasurementError, read_wrdata
 
 BAND = (5.15e9, 5.35e9)
+# The input is shared with the second band, so S11 is also read up to its top edge
+INPUT_SPAN = (5.15e9, 5.825e9)
+SWEEP = (0.1e9, 40e9)
+# Stability windows: the specification's 0.1 to 20 GHz, mu where S21 is above 0 dB, and the octave above
 WIDE = (0.1e9, 20e9)
+GAIN = (3e9, 20e9)
+HIGH = (20e9, 40e9)
 S_NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 
-def in_band(data):
+def in_band(data, band=BAND):
     frequency = data["frequency"]
-    sparams.check_span(frequency, *BAND)
-    inside = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    sparams.check_span(frequency, *band)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     return {name: vector[inside] for name, vector in data.items()}
 
 
+def stability(wide, span, prefix):
+    """K, |Delta| and mu of the sweep's points that cover span, with the names prefix + k_min and so on."""
+    part = {name: vector[sparams.covering(wide["frequency"], *span)] for name, vector in wide.items()}
+    frequency, s = part["frequency"], [part[name] for name in S_NAMES]
+    k_min, k_at, delta_max, delta_at = sparams.stability(frequency, *s)
+    mu_min, mu_at = sparams.mu_lowest(frequency, *s)
+    return {f"{prefix}k_min": (k_min, k_at), f"{prefix}delta_max": (delta_max, delta_at),
+            f"{prefix}mu_min": (mu_min, mu_at)}
+
+
 def sp(folder):
-    band = in_band(read_wrdata(folder / "sp_band.txt", S_NAMES))
+    sweep = read_wrdata(folder / "sp_band.txt", S_NAMES)
+    band = in_band(sweep)
+    upper = in_band(sweep, INPUT_SPAN)
     wide = read_wrdata(folder / "sp_wide.txt", S_NAMES)
 
     # Pick the band's worst
@@ -32,18 +50,21 @@ def sp(folder):
     s21, s21_at = sparams.lowest(frequency, sparams.db(band["s_2_1"]))
     s11, s11_at = sparams.highest(frequency, sparams.db(band["s_1_1"]))
     s22, s22_at = sparams.highest(frequency, sparams.db(band["s_2_2"]))
+    s11_upper, s11_upper_at = sparams.highest(upper["frequency"], sparams.db(upper["s_1_1"]))
 
-    # Check stability across the wide sweep. A dec sweep in ngspice stops at its
-    # last point below the stop frequency, so the ends may fall short by one step.
-    sparams.check_span(wide["frequency"], *WIDE, shortfall=1.01)
+    # Check stability across the wide sweep, in steps under 1 %
+    sparams.check_span(wide["frequency"], *SWEEP, shortfall=1.01)
     sparams.check_steps(wide["frequency"])
-    k_min, k_at, delta_max, delta_at = sparams.stability(wide["frequency"], *(wide[name] for name in S_NAMES))
-    mu_min, mu_at = sparams.mu_lowest(wide["frequency"], *(wide[name] for name in S_NAMES))
+    found = {"s21_min_db": (s21, s21_at), "s11_max_db": (s11, s11_at), "s22_max_db": (s22, s22_at),
+             "s11_5g825_max_db": (s11_upper, s11_upper_at)}
+    found.update(stability(wide, WIDE, ""))
+    found["mu_3g_min"] = stability(wide, GAIN, "")["mu_min"]
+    high = stability(wide, HIGH, "")
+    found["k_40g_min"], found["mu_40g_min"] = high["k_min"], high["mu_min"]
 
-    return [("s21_min_db", s21), ("s11_max_db", s11), ("s22_max_db", s22), ("k_min", k_min), ("delta_max", delta_max),
-            ("mu_min", mu_min), ("s21_min_ghz", s21_at / 1e9), ("s11_max_ghz", s11_at / 1e9),
-            ("s22_max_ghz", s22_at / 1e9), ("k_min_ghz", k_at / 1e9), ("delta_max_ghz", delta_at / 1e9),
-            ("mu_min_ghz", mu_at / 1e9)]
+    # Each figure, then where it occurs
+    return ([(name, value) for name, (value, _) in found.items()]
+            + [(name.removesuffix("_db") + "_ghz", at / 1e9) for name, (_, at) in found.items()])
 
 
 def noise_bench(folder):

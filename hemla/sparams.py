@@ -99,6 +99,20 @@ def check_span(frequency, start, stop, shortfall=1.0):
             f"the sweep covers {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {start:.6g} to {stop:.6g} Hz")
 
 
+def covering(frequency, start, stop):
+    """A mask of the sweep's points from the last at or below start to the first at or above stop.
+
+    A log sweep rarely lands on a window's edges, so the window takes the points just outside them.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    check_span(frequency, start, stop)
+    first = int(np.flatnonzero(frequency <= start * (1 + 1e-9))[-1])
+    last = int(np.flatnonzero(frequency >= stop * (1 - 1e-9))[0])
+    mask = np.zeros(frequency.size, dtype=bool)
+    mask[first:last + 1] = True
+    return mask
+
+
 def _paired(frequency, values):
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=float)

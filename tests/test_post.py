@@ -7,29 +7,46 @@ from conftest import figures, write_wrdata
 from hemla.noise import BOLTZMANN
 
 BAND = np.linspace(5.15e9, 5.35e9, 21)
-WIDE = np.geomspace(1e8, 2e10, 600)
+# The second band's part of the input sweep, where S21 and S22 are worse than in band and count for nothing
+UPPER = np.linspace(5.4e9, 5.825e9, 18)
+WIDE = np.geomspace(1e8, 4.04e10, 1300)
 ATTENUATOR = 10 ** (-6 / 20)
 
 
-def write_sp(folder, band_s21, band_s11, band_s22, wide=WIDE, worst=0):
-    n = band_s21.size
-    write_wrdata(folder / "sp_band.txt", "frequency", BAND, {
-        "s_1_1": band_s11.astype(complex), "s_2_1": band_s21 * np.exp(-1j * BAND / 1e9),
-        "s_1_2": np.full(n, 0.01 + 0j), "s_2_2": -band_s22.astype(complex)})
+def active(s21):
+    """An active point: S11 = S22 = 0.5, S12 = 0.2."""
+    return 0.5, s21, 0.2, 0.5
 
-    # A 6 dB attenuator, with one active point whose K is 0.5015625, |Delta| 0.55 and mu 0.476190
-    s11, s21, s12, s22 = (np.full(wide.size, value, dtype=complex) for value in (0, ATTENUATOR, ATTENUATOR, 0))
-    s11[worst], s21[worst], s12[worst], s22[worst] = 0.5, 4.0, 0.2, 0.5
-    write_wrdata(folder / "sp_wide.txt", "frequency", wide, {"s_1_1": s11, "s_2_1": s21, "s_1_2": s12, "s_2_2": s22})
+
+def write_sp(folder, band_s21, band_s11, band_s22, wide=WIDE, points=(), upper_s11=0.05):
+    """The band and the wide sweep; the wide one is a 6 dB attenuator but for the active points {frequency: s21}."""
+    n = band_s21.size
+    frequency = np.concatenate([BAND, UPPER])
+    write_wrdata(folder / "sp_band.txt", "frequency", frequency, {
+        "s_1_1": np.concatenate([band_s11, np.full(UPPER.size, upper_s11)]).astype(complex),
+        "s_2_1": np.concatenate([band_s21, np.full(UPPER.size, 0.1)]) * np.exp(-1j * frequency / 1e9),
+        "s_1_2": np.full(frequency.size, 0.01 + 0j),
+        "s_2_2": -np.concatenate([band_s22, np.full(UPPER.size, 0.9)]).astype(complex)})
+
+    s = [np.full(wide.size, value, dtype=complex) for value in (0, ATTENUATOR, ATTENUATOR, 0)]
+    for at, s21 in dict(points).items():
+        index = int(np.argmin(np.abs(wide - at)))
+        for vector, value in zip(s, active(s21)):
+            vector[index] = value
+    write_wrdata(folder / "sp_wide.txt", "frequency", wide, dict(zip(("s_1_1", "s_2_1", "s_1_2", "s_2_2"), s)))
+
+
+def nearest(frequency):
+    return WIDE[int(np.argmin(np.abs(WIDE - frequency)))] / 1e9
 
 
 @pytest.mark.parametrize("worst", [0, -1])
-def test_sp_worst_first_and_last(tmp_path, post, worst):
+def test_sp_band_worst_first_and_last(tmp_path, post, worst):
     magnitude = np.linspace(3.0, 4.0, BAND.size)
     if worst == -1:
         magnitude = magnitude[::-1]
     reflection = 0.5 / magnitude
-    write_sp(tmp_path, magnitude, reflection, reflection / 2, worst=worst)
+    write_sp(tmp_path, magnitude, reflection, reflection / 2, points={1e9: 4.0})
 
     code, stdout, stderr = post("sp", tmp_path)
     assert (code, stderr) == (0, "")
@@ -38,11 +55,53 @@ def test_sp_worst_first_and_last(tmp_path, post, worst):
     assert found["s11_max_db"] == pytest.approx(20 * np.log10(0.5 / 3), abs=1e-4)
     assert found["s22_max_db"] == pytest.approx(20 * np.log10(0.25 / 3), abs=1e-4)
     assert found["s21_min_ghz"] == found["s11_max_ghz"] == pytest.approx(BAND[worst] / 1e9)
-    assert found["k_min"] == pytest.approx(0.5015625, abs=1e-5)
-    assert found["delta_max"] == pytest.approx(0.55, abs=1e-5)
-    assert found["k_min_ghz"] == pytest.approx(WIDE[worst] / 1e9, rel=1e-5)
-    assert found["mu_min"] == pytest.approx(0.476190, abs=1e-5)
-    assert found["mu_min_ghz"] == pytest.approx(WIDE[worst] / 1e9, rel=1e-5)
+    # Up to 5.825 GHz, S11 is the band's worst while the rest of the sweep reflects less
+    assert found["s11_5g825_max_db"] == pytest.approx(found["s11_max_db"], abs=1e-6)
+
+
+def test_sp_input_to_the_second_band(tmp_path, post):
+    flat = np.full(BAND.size, 3.0)
+    write_sp(tmp_path, flat, flat / 30, flat / 30, points={1e9: 4.0}, upper_s11=0.5)
+    found = figures(post("sp", tmp_path)[1])
+    assert found["s11_max_db"] == pytest.approx(-20, abs=1e-4)
+    assert found["s11_5g825_max_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-4)
+    assert found["s11_5g825_max_ghz"] == pytest.approx(5.4)
+
+
+# S21 = 4: K 0.5015625, |Delta| 0.55, mu 0.476190; S21 = 3: K 0.51875, |Delta| 0.35, mu 0.588235
+@pytest.mark.parametrize("low, gain", [(4.0, 3.0), (3.0, 4.0)])
+def test_sp_stability_windows(tmp_path, post, low, gain):
+    # One active point at 1 GHz, one at 10 GHz and one at 30 GHz: each window finds its own
+    flat = np.full(BAND.size, 3.0)
+    write_sp(tmp_path, flat, flat / 10, flat / 10, points={1e9: low, 10e9: gain, 30e9: 5.0})
+    code, stdout, stderr = post("sp", tmp_path)
+    assert (code, stderr) == (0, "")
+    found = figures(stdout)
+
+    worst_at = 1e9 if low == 4.0 else 10e9
+    assert found["k_min"] == pytest.approx(0.5015625, abs=1e-6)
+    assert found["k_min_ghz"] == found["mu_min_ghz"] == pytest.approx(nearest(worst_at), rel=1e-6)
+    assert found["delta_max"] == pytest.approx(0.55, abs=1e-6)
+    assert found["mu_min"] == pytest.approx(0.476190, abs=1e-6)
+
+    # From 3 GHz up, the 1 GHz point is out
+    assert found["mu_3g_min"] == pytest.approx(0.476190 if gain == 4.0 else 0.588235, abs=1e-6)
+    assert found["mu_3g_min_ghz"] == pytest.approx(nearest(10e9), rel=1e-6)
+
+    # Above 20 GHz only the 30 GHz point counts: K 0.53125 and mu 0.4
+    assert found["k_40g_min"] == pytest.approx(0.53125, abs=1e-6)
+    assert found["mu_40g_min"] == pytest.approx(0.4, abs=1e-6)
+    assert found["k_40g_min_ghz"] == found["mu_40g_min_ghz"] == pytest.approx(nearest(30e9), rel=1e-6)
+
+
+def test_sp_window_edge_takes_the_point_beyond_it(tmp_path, post):
+    # The first point past 20 GHz belongs to the specification's window as well as to the one above it
+    beyond = WIDE[np.flatnonzero(WIDE >= 20e9)[0]]
+    flat = np.full(BAND.size, 3.0)
+    write_sp(tmp_path, flat, flat / 10, flat / 10, points={beyond: 4.0})
+    found = figures(post("sp", tmp_path)[1])
+    assert found["k_min_ghz"] == found["k_40g_min_ghz"] == pytest.approx(beyond / 1e9, rel=1e-6)
+    assert found["mu_3g_min"] == pytest.approx(0.476190, abs=1e-5)
 
 
 def test_sp_on_a_real_run(ngspice, post):
@@ -59,11 +118,12 @@ def test_sp_on_a_real_run(ngspice, post):
 
 def test_sp_coarse_or_short_sweep_fails(tmp_path, post):
     flat = np.full(BAND.size, 3.0)
-    write_sp(tmp_path, flat, flat / 10, flat / 10, wide=np.geomspace(1e8, 2e10, 300))
+    write_sp(tmp_path, flat, flat / 10, flat / 10, wide=np.geomspace(1e8, 4.04e10, 600))
     code, stdout, stderr = post("sp", tmp_path)
     assert code != 0 and stdout == "" and stderr.startswith("Error:") and "more than 1 %" in stderr
 
-    write_sp(tmp_path, flat, flat / 10, flat / 10, wide=np.geomspace(1e8, 1e10, 600))
+    # A sweep that stops at 20 GHz has nothing to say above it
+    write_sp(tmp_path, flat, flat / 10, flat / 10, wide=np.geomspace(1e8, 2.02e10, 1000))
     code, stdout, stderr = post("sp", tmp_path)
     assert code != 0 and stdout == "" and "covers" in stderr
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from hemla.ngspice import MeasurementError, read_wrdata
+from hemla import sparams
 from hemla.sparams import check_span, check_steps, db, edwards_sinsky, highest, lowest, mu_lowest, rollett, stability
 
 
@@ -138,3 +139,15 @@ def test_span_check():
     check_span(dec, 1e8, 2e10, shortfall=1.01)
     with pytest.raises(MeasurementError, match="covers"):
         check_span(dec[:-1], 1e8, 2e10, shortfall=1.01)
+
+
+def test_covering_takes_the_points_just_outside_the_window():
+    frequency = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert sparams.covering(frequency, 2.5, 3.5).tolist() == [False, True, True, True, False]
+    assert sparams.covering(frequency, 2.0, 4.0).tolist() == [False, True, True, True, False]
+    assert sparams.covering(frequency, 1.0, 5.0).all()
+
+
+def test_covering_a_window_past_the_sweep_fails():
+    with pytest.raises(MeasurementError, match="covers"):
+        sparams.covering([1.0, 2.0, 3.0], 2.0, 3.5)
