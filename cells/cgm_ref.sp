@@ -10,7 +10,7 @@ XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ long for output resistan
 XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ the branch's diode, same as XMP1
 
 * Output
-XMP3 ibias pbias vdd vdd sg13_lv_pmos w=140u l=1u ng=28 $ seven times XMP2, 0.35 mA at typical: the package's ground costs 0.5 dB of S21, which the extra current buys back
+XMP3 ibias pbias vdd vdd sg13_lv_pmos w=150u l=1u ng=30 $ 7.5 times XMP2, 0.375 mA at typical: the package's bonds cost S21, which the extra current buys back
 
 * Start-up
 XMS1 pbias kick vss vss sg13_lv_nmos w=0.5u l=2u $ weak, so ibias does not overshoot when the loop takes over

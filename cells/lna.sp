@@ -7,12 +7,12 @@
 .include ../models/coil.sp
 
 * Coil values from the coil search on the package (Lg, Ls) and the output match (Ld)
-.param lgate=2.3n lsource=0.5n ldrain=2n
+.param lgate=2.45n lsource=0.4n ldrain=2.25n
 
 .subckt lna rfin rfout vdd vss lsret
 
 * Blocks
-Xcore rfin lg_in gate source drain ibias lsret vdd vss lna_core
+Xcore rfin lg_in gate source drain ibias vdd vss lna_core
 Xref ibias vdd vss cgm_ref
 Xout drain rfout vss out_match
 

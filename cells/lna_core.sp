@@ -1,5 +1,5 @@
 * Hemla LNA core
-.subckt lna_core rfin lg_in gate source drain ibias lsret vdd vss
+.subckt lna_core rfin lg_in gate source drain ibias vdd vss
 
 * Cascode pair and its bias
 Xpair gate source drain vcas vss cascode
@@ -14,9 +14,10 @@ XCin lg_in rfin cap_cmim w=36.5u l=36.5u $ 2 pF, 15 ohm at 5.25 GHz, absorbed by
 XRcas vdd vcas vss rppd w=0.5u l=20u b=0 $ about 10 kohm, 13 to 29 uA into the stack over the recorded corners
 XMdiode vcas vcas low vss sg13_lv_nmos w=2u l=0.13u ng=1 $ near M2's current density, so it tracks Vgs2
 XMweak low low vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ weak inversion, sets M1's drain near 0.35 V
-XRdamp vcas bypass vss rsil w=2.5u l=0.5u b=0 $ 5 ohm: the drawn pair's 37 fF from drain to mid makes M2 a Colpitts stage near 20 GHz, and this damps it
-* Ccas returns on Ls's own bond: on the die's vss, the downbonds' inductance sits between M2's gate and M1's source.
-XCcas bypass lsret cap_cmim w=51.6u l=51.6u $ 4 pF, 7.6 ohm at 5.25 GHz on M2's gate
+XRdamp vcas bypass vss rppd w=8u l=0.5u b=0 $ about 25 ohm with its contacts: damps M2's gate against the drawn pair's Colpitts mode; rppd holds it over temperature where rsil does not
+* Ccas returns to vdd, where Ld returns the drain current. On lsret's bond or the die's vss, the bond's inductance sits
+* in M2's gate and the drain shows a negative resistance near 9 GHz.
+XCcas bypass vdd cap_cmim w=51.6u l=51.6u $ 4 pF, 7.6 ohm at 5.25 GHz on M2's gate
 
 * Supply decap
 * The damped branch alone would put its resistor in series with Ld at RF, so an undamped part holds Ld's supply end.

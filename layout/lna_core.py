@@ -14,6 +14,7 @@ README_PNG = os.path.join(ROOT, "doc", "lna_core.png")
 FINGER = 5.0
 LENGTH = "0.13u"
 PAIR_FINGERS = 60
+M2_FINGERS = 32
 MB_FINGERS = 3
 MBC_FINGERS = 3
 DIODE_WIDTH = 2.0
@@ -23,7 +24,7 @@ RFEED_LENGTH = 43.0
 RSNUB_WIDTH = 20.0
 CIN_SIDE = 36.5
 CCAS_SIDE = 51.6
-RDAMP = (2.5, 0.5)
+RDAMP = (8.0, 0.5)
 CBIAS_SIDE = 25.8
 DECAP_SIDE = 57.7
 UNDAMPED_UNITS = 2
@@ -53,8 +54,7 @@ RCAS_X = 70.5
 CIN_AT = (-48.0, -51.4)
 CBIAS_AT = (-34.9, -4.0)
 CCAS_AT = (77.0, -25.0)
-RDAMP_AT = (72.6, 10.5)
-LSRET_Y = -31.0
+RDAMP_AT = (60.5, 10.5)
 DECAP_VSS_X = (69.9, 72.2)
 ARRAY = (-50.0, 37.0)
 ARRAY_PITCH = 61.0
@@ -159,7 +159,7 @@ def bar(strips, rows, x1=None, x2=None):
 def pair():
     print("placing M1 and M2")
     m1, m1_gates = nmos(0.0, PAIR_FINGERS)
-    m2, m2_gates = nmos(PITCH * PAIR_FINGERS, PAIR_FINGERS)
+    m2, m2_gates = nmos(PITCH * PAIR_FINGERS, M2_FINGERS)
 
     # Gates contacted at both ends, joined by a link on each side
     link = m1[0] - 0.8
@@ -295,20 +295,22 @@ def vcas_stack(link2):
     # Rdamp from the vcas line up to Ccas's top plate
     x, y = RDAMP_AT
     width, length = RDAMP
-    place("rsil", x, y, w=microns(width), l=microns(length), b="0")
-    box("Metal2", -5.0, VCAS_Y[0], x + 0.9, VCAS_Y[1])
-    box("Metal1", x + 0.02, VCAS_Y[0], x + 0.9, y - 0.07)
-    cuts("Via1", x + 0.02, VCAS_Y[0], x + 0.9, VCAS_Y[1])
-    box("Metal1", x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 2.5)
+    rppd(x, y, width, length)
+    box("Metal2", -5.0, VCAS_Y[0], RCAS_X + 1.0, VCAS_Y[1])
+    box("Metal1", x + 0.02, VCAS_Y[0], x + width - 0.02, y - 0.13)
+    cuts("Via1", x + 0.02, VCAS_Y[0], x + width - 0.02, VCAS_Y[1])
+    box("Metal1", x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 2.5)
     stack(x + 0.02, y + length + 0.9, x + width - 0.02, y + length + 2.5, "Metal1", "TopMetal1")
 
-    # Ccas: top plate to Rdamp, bottom plate out to lsret
+    # Ccas: top plate to Rdamp, bottom plate up to the decap array's top plates on vdd
     top_plate = (y + length + 0.5, y + length + 2.9)
     x, y = CCAS_AT
     place("cmim", x, y, w=microns(CCAS_SIDE), l=microns(CCAS_SIDE))
     box("TopMetal1", RDAMP_AT[0] - 0.4, top_plate[0], x + 1.0, top_plate[1])
-    box("Metal5", x + 18.0, LSRET_Y, x + CCAS_SIDE - 18.0, y)
-    label("Metal5", "lsret", x + CCAS_SIDE / 2, LSRET_Y + 1.0)
+    return_x = (x + 18.0, x + CCAS_SIDE - 18.0)
+    box("Metal5", return_x[0], y + CCAS_SIDE, return_x[1], y + CCAS_SIDE + 6.5)
+    cuts("TopVia1", return_x[0] + 0.4, y + CCAS_SIDE + 3.4, return_x[1] - 0.4, y + CCAS_SIDE + 6.1, margin=0.1)
+    box("TopMetal1", return_x[0], y + CCAS_SIDE + 2.9, return_x[1], ARRAY[1] + 8.0)
 
     # Undamped decap's bottom plates down to the ring, left of Rdamp
     stack(ring_right, -1.5, DECAP_VSS_X[1], 3.0)
