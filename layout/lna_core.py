@@ -17,7 +17,7 @@ PAIR_FINGERS = 60
 M2_FINGERS = 32
 MB_FINGERS = 3
 MBC_FINGERS = 3
-DIODE_WIDTH = 2.0
+DIODE_WIDTH = 1.2
 WEAK_FINGERS = 4
 RCAS_LENGTH = 20.0
 RFEED_LENGTH = 43.0
@@ -275,8 +275,8 @@ def vcas_stack(link2):
     y1, y2 = strap(diode_gate, "top", height=DIODE_WIDTH)
     box("Metal1", diode[0] - 0.08, DIODE_WIDTH - 0.1, diode[0] + 0.08, y2)
     box("Metal1", diode[0] - 0.08, y1, diode_gate[0] + 0.13, y2)
-    box("Metal1", link2, 0.4, diode[0] + 0.08, 1.6)
-    box("Metal1", diode[1] - 0.08, 0.4, weak[0] + 0.08, 1.6)
+    box("Metal1", link2, 0.2, diode[0] + 0.08, DIODE_WIDTH - 0.2)
+    box("Metal1", diode[1] - 0.08, 0.2, weak[0] + 0.08, DIODE_WIDTH - 0.2)
 
     # Mweak: drain and gate on low, sources down to the ring
     y1, y2 = strap(weak_gates, "top")
