@@ -54,7 +54,8 @@ def wire_loads(root):
 
 
 def rows(root=runner.ROOT):
-    """The specification's rows and the project's own that a crossing can judge: no samples, no corner list."""
+    """The specification's rows and the project's own that a crossing can judge: no samples, no corner list, and no
+    other parameters through `at`, since a crossing runs each bench once on the package's own values."""
     found = []
     for name in CONFIGS:
         path = Path(root) / name
@@ -62,7 +63,7 @@ def rows(root=runner.ROOT):
             raise MeasurementError(f"{path} is missing")
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             bench = spec["figure"].split(".")[0]
-            if bench in BENCHES and "samples" not in spec and "corners" not in spec:
+            if bench in BENCHES and not {"samples", "corners", "at"} & spec.keys():
                 found.append(spec)
     if not found:
         raise MeasurementError("no row of sp, noise or startup was found")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from hemla import crossings, oppoint, runner, sizing, typ, views
+from hemla import crossings, damping, oppoint, runner, sizing, typ, views
 from hemla.ngspice import MeasurementError
 
 
@@ -155,10 +155,10 @@ def test_crossings_swap_the_passives():
         crossings.corner_of("ss_nokit")
 
 
-def test_crossing_rows_leave_out_samples_and_corner_lists():
+def test_crossing_rows_leave_out_samples_corner_lists_and_other_cases():
     names = {spec["name"] for spec in crossings.rows()}
-    assert {"s21", "nf", "s11", "rollett_k", "startup_current", "startup_time", "s21_budget"} <= names
-    assert not names & {"power", "startup_mismatch", "nf_typical", "iip3", "function"}
+    assert {"s21", "nf", "s11", "rollett_k", "startup_current", "startup_time", "s21_budget", "mu_gain"} <= names
+    assert not names & {"power", "startup_mismatch", "nf_typical", "iip3", "function", "k_lifted", "mu_lifted"}
 
 
 @pytest.mark.parametrize("spec, value, expected", [
@@ -223,3 +223,21 @@ def test_source_reactance_takes_the_sign_of_the_reactance(impedance, word, value
 
 def test_a_real_source_gets_a_noiseless_short():
     assert sizing.source_reactance(50, "input") == "Rsource0 tuned input 1e-6 noisy=0"
+
+
+def test_damping_replaces_only_rdamp():
+    netlist = ("X12 drain vcas xpair_mid vss sg13_lv_nmos w=5u l=0.13u\n"
+               "X13 bypass vcas vss rppd l=0.5u w=8u b=0\n"
+               "X36 snub vss vss rppd l=0.5u w=20u b=0\n")
+    changed = damping.with_resistor(netlist, 15)
+    assert "R13 bypass vcas 15\n" in changed
+    assert "X13" not in changed and "X36 snub vss vss rppd" in changed and "X12 drain" in changed
+
+
+@pytest.mark.parametrize("netlist, ohms", [
+    ("X36 snub vss vss rppd l=0.5u w=20u b=0\n", 25),
+    ("X13 bypass vcas vss rppd l=0.5u w=8u b=0\nX14 vcas bypass vss rppd l=0.5u w=8u b=0\n", 25),
+    ("X13 bypass vcas vss rppd l=0.5u w=8u b=0\n", 0)])
+def test_damping_without_one_rdamp_or_with_no_resistance_fails(netlist, ohms):
+    with pytest.raises(MeasurementError):
+        damping.with_resistor(netlist, ohms)
