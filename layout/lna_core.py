@@ -312,7 +312,7 @@ def vcas_stack(link2):
     cuts("TopVia1", return_x[0] + 0.4, y + CCAS_SIDE + 3.4, return_x[1] - 0.4, y + CCAS_SIDE + 6.1, margin=0.1)
     box("TopMetal1", return_x[0], y + CCAS_SIDE + 2.9, return_x[1], ARRAY[1] + 8.0)
 
-    # Undamped decap's bottom plates down to the ring, left of Rdamp
+    # Undamped decap's bottom plates down to the ring, right of Rdamp
     stack(ring_right, -1.5, DECAP_VSS_X[1], 3.0)
     box("Metal5", DECAP_VSS_X[0], -1.5, DECAP_VSS_X[1], ARRAY[1] - 0.2)
 
