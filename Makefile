@@ -26,13 +26,13 @@ model: requirements layout
 	$(PYTHON) -m hemla.model --from build/model-run/spec/model/tt --folder build/model --budget --json build/model/model.json
 
 datasheet: requirements layout model
-	@echo "make datasheet: every bench at every corner, then the Touchstone fits and plots, about 3 minutes with JOBS=2 (an estimate from its parts)"
+	@echo "make datasheet: every bench at every corner, then the Touchstone fits and plots, about 1 minute with JOBS=4"
 	$(PYTHON) -m hemla.datasheet --jobs $(JOBS)
 
 twotone: requirements layout
-	@echo "make twotone: the model bench at tt, ss_hot and ss_cold through signoff sim, about 35 seconds with JOBS=2"
-	signoff sim signoff/hemla.toml model --corner tt,ss_hot,ss_cold --samples 0 -j $(JOBS) --out build/twotone-model
-	@echo "make twotone: 18 two-tone transients on the extracted core, about 25 minutes with JOBS=2 (an estimate from the recorded run times)"
+	@echo "make twotone: the model bench at the five corners through signoff sim, about 1 minute with JOBS=2"
+	signoff sim signoff/hemla.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j $(JOBS) --out build/twotone-model
+	@echo "make twotone: 55 two-tone transients on the extracted core, five powers and their floor runs at each of five corners, about 25 minutes with JOBS=4 (an estimate from the recorded run times)"
 	$(PYTHON) -m hemla.twotone build/twotone-model/spec/values.csv --jobs $(JOBS)
 
 sweep-temp: requirements layout

@@ -21,12 +21,13 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.ticker import NullFormatter
 
-from hemla import noise, runner, sparams, touchstone, values
+from hemla import noise, post, runner, sparams, touchstone, values
 from hemla.ngspice import MeasurementError, read_log, read_wrdata
 from hemla.post import S_NAMES
 from hemla.runner import ROOT
 
 CONFIG = "signoff/hemla.toml"
+# The plots and the Touchstone files read these benches; the run takes every bench of the configuration
 BENCHES = ["sp", "noise", "drift", "tone", "startup"]
 MODEL_BENCH = "model"
 OUT = "build/datasheet"
@@ -47,17 +48,24 @@ PORTS = {
     "vdd": ("supply", "1.08 to 1.32 V. The testbenches feed it through 1 nH and 0.5 ohm of bond wire."),
     "vss": ("ground", "The die's ground and substrate. The testbenches return it to the board through 0.2 nH and 0.1 ohm, "
                       "four downbonds to an exposed paddle."),
-    "lsret": ("ground", "Return of Ls and of the cascode gate's bypass. Bond it to the paddle on its own wire, apart from "
-                        "vss."),
+    "lsret": ("ground", "Return of Ls. Bond it to the paddle on its own downbonds, apart from vss. The testbenches "
+                        "return it through 0.2 nH and 0.1 ohm, two downbonds."),
 }
 
 FIGURE_SIZE = (6.0, 4.0)
 DPI = 100
-WIDE_TICKS = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20]
+WIDE_TICKS = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 40]
 STYLE = {"font.size": 7, "axes.titlesize": 8, "legend.fontsize": 6.5}
 LARGEST_PNG = 100_000
 COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 SHARE_TOLERANCE_DB = 0.02
+# Figures of the sp bench that the datasheet shows beside the rows, each with its frequency
+SP_FIGURES = {
+    "s11_5g825_max_db": f"S11, highest from {post.INPUT_SPAN[0] / 1e9:g} to {post.INPUT_SPAN[1] / 1e9:g} GHz (dB)",
+    "mu_3g_min": f"mu, lowest from {post.GAIN[0] / 1e9:g} to {post.GAIN[1] / 1e9:g} GHz",
+    "k_40g_min": f"K, lowest from {post.HIGH[0] / 1e9:g} to {post.HIGH[1] / 1e9:g} GHz",
+    "mu_40g_min": f"mu, lowest from {post.HIGH[0] / 1e9:g} to {post.HIGH[1] / 1e9:g} GHz",
+}
 
 
 @dataclass
@@ -167,21 +175,30 @@ def summarise(row, found, corners):
     return summary
 
 
+def corner_of(row, where):
+    """The corner of a value; a row with an at table is also simulated at its conditions, which follow the corner."""
+    corner, _, condition = where.partition(" ")
+    if condition and not row.get("at"):
+        raise MeasurementError(f"row {row['name']} has a value at {where!r}, but no at conditions")
+    return corner
+
+
 def table(path, rows, corners):
     """{row: Summary} of the named rows from a values.csv; every row must have a value at every corner."""
     found = {row["name"]: [] for row in rows}
+    named = {row["name"]: row for row in rows}
     for name, where, value in values.read_rows(path, found):
-        found[name].append((where, value))
+        found[name].append((corner_of(named[name], where), value))
     return {row["name"]: summarise(row, found[row["name"]], corners) for row in rows}
 
 
 def netlists(path):
-    """{(row, where): netlist} from the netlist column of a values.csv."""
+    """{(row, corner): netlist} from the netlist column of a values.csv."""
     with Path(path).open(newline="") as handle:
         reader = csv.DictReader(handle)
         if "netlist" not in (reader.fieldnames or []):
             raise MeasurementError(f"{path} has no netlist column")
-        return {(line["row"], line["where"]): line["netlist"] for line in reader}
+        return {(line["row"], line["where"].partition(" ")[0]): line["netlist"] for line in reader}
 
 
 def view_of(spec, bench, where, netlist=None):
@@ -281,13 +298,22 @@ def read_sweep(path):
             "points": np.array(points), "change": change}
 
 
-TWO_TONE_HEADING = re.compile(r"^corner\s+two-tone dBm\s+model dBm\s+model - two-tone dB\s*$")
-TWO_TONE_ROW = re.compile(r"^(?P<corner>\S+)\s+(?P<measured>\S+)\s+(?P<model>\S+)\s+(?P<difference>\S+)\s*$")
-TWO_TONE_LOWEST = re.compile(r"^Lowest two-tone IIP3: (?P<corner>\S+) at (?P<value>\S+) dBm$")
+TWO_TONE_HEADING = re.compile(r"^corner\s+two-tone dBm\s+side\s+points\s+residual\s+model dBm\s+"
+                              r"model - two-tone dB\s*$")
+TWO_TONE_ROW = re.compile(r"^(?P<corner>\S+)\s+(?P<measured>\S+)\s+(?P<side>\S+)\s+(?P<points>\S+)\s+"
+                          r"(?P<residual>\S+)\s+(?P<model>\S+)\s+(?P<difference>\S+)\s*$")
+TWO_TONE_UNMET = re.compile(r"^(?P<corner>\S+)\s+unmet\s+-\s+-\s+-\s+(?P<model>\S+)\s+-\s*$")
+TWO_TONE_LOWEST = re.compile(r"^Lowest two-tone IIP3: (?:(?P<corner>\S+) at (?P<value>\S+) dBm|"
+                             r"(?P<none>none), no corner has a fit)$")
+TWO_TONE_UNMET_LIST = re.compile(r"^Unmet corners: (?P<names>.+)$")
 
 
 def read_two_tone(path):
-    """The table at the end of a recorded two-tone run: IIP3 on transistors and from the model at each corner."""
+    """The table at the end of a recorded two-tone run: the fitted IIP3 and the model's at each corner.
+
+    Each corner maps to (two-tone IIP3 or None where the fit is unmet, model IIP3, side, points, residual, model
+    less two-tone).
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -295,24 +321,70 @@ def read_two_tone(path):
     if not lines:
         raise MeasurementError(f"{path} is empty")
     generated = _generated(path, lines[0])
+    if "extracted core" in generated["rest"]:
+        view = "extracted"
+    elif "schematic" in generated["rest"]:
+        view = "schematic"
+    else:
+        raise MeasurementError(f"{path}, line 1: says neither 'extracted core' nor 'schematic'")
     start = next((number for number, line in enumerate(lines) if TWO_TONE_HEADING.match(line)), None)
     if start is None:
         raise MeasurementError(f"{path} has no table of two-tone and model IIP3")
-    corners, lowest = {}, None
+
+    # Read the rows, then the lowest and the unmet corners
+    corners, lowest, unmet = {}, None, None
     for number, line in enumerate(lines[start + 1:], start=start + 2):
-        if lowest is not None:
-            raise MeasurementError(f"{path}, line {number}: text after the lowest corner: {line.strip()!r}")
-        if found := TWO_TONE_LOWEST.match(line):
-            lowest = found["corner"]
-        elif found := TWO_TONE_ROW.match(line):
-            corners[found["corner"]] = tuple(_number(found[name], path, number) for name in ("measured", "model"))
+        if unmet is not None:
+            raise MeasurementError(f"{path}, line {number}: text after the unmet corners: {line.strip()!r}")
+        if lowest is None and (found := TWO_TONE_LOWEST.match(line)):
+            lowest = found["corner"] or ""
+        elif lowest is None and (found := TWO_TONE_UNMET.match(line)):
+            corners[found["corner"]] = (None, _number(found["model"], path, number), None, None, None, None)
+        elif lowest is None and (found := TWO_TONE_ROW.match(line)):
+            measured, model, residual = (_number(found[name], path, number) for name in ("measured", "model", "residual"))
+            if found["side"] not in ("low", "high") or not re.fullmatch(r"\d+/\d+", found["points"]):
+                raise MeasurementError(f"{path}, line {number}: no side or points in {line.strip()!r}")
+            difference = _number(found["difference"], path, number)
+            if abs(difference - (model - measured)) > 0.011:
+                raise MeasurementError(f"{path}, line {number}: the difference is not the model's less the two-tone's")
+            corners[found["corner"]] = (measured, model, found["side"], found["points"], residual, difference)
+        elif lowest is not None and (found := TWO_TONE_UNMET_LIST.match(line)):
+            unmet = [] if found["names"] == "none" else found["names"].split(", ")
         else:
             raise MeasurementError(f"{path}, line {number}: not a line of the IIP3 table: {line.strip()!r}")
-    if not corners or lowest not in corners:
-        raise MeasurementError(f"{path}: the table has no rows or names no lowest corner among them")
-    if lowest != min(corners, key=lambda name: corners[name][0]):
-        raise MeasurementError(f"{path}: {lowest} is not the corner with the lowest two-tone IIP3")
-    return {"command": generated["command"], "date": generated["date"], "corners": corners, "lowest": lowest}
+    if not corners or lowest is None or unmet is None:
+        raise MeasurementError(f"{path}: the table has no rows, or names no lowest or no unmet corners")
+
+    # Check the lowest and the unmet corners against the rows
+    met = {name: values[0] for name, values in corners.items() if values[0] is not None}
+    if (min(met, key=met.get) if met else "") != lowest:
+        raise MeasurementError(f"{path}: {lowest or 'none'} is not the corner with the lowest two-tone IIP3")
+    if unmet != [name for name in corners if name not in met]:
+        raise MeasurementError(f"{path}: the unmet corners {', '.join(unmet) or 'none'} differ from the table's")
+    return {"command": generated["command"], "date": generated["date"], "view": view, "corners": corners,
+            "lowest": lowest or None, "unmet": unmet}
+
+
+def partner(name):
+    """The name of the frequency that the sp bench prints beside a figure."""
+    return name.removesuffix("_db") + "_ghz"
+
+
+def post_figures(folder, names):
+    """Figures that a bench's post step printed as 'name = value' into its post.log; each must be there once."""
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not (match := re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)):
+            raise MeasurementError(f"{path}, line {number}: not a 'name = value' line: {line.strip()!r}")
+        if match[1] in found:
+            raise MeasurementError(f"{path}, line {number}: {match[1]} is printed twice")
+        found[match[1]] = _number(match[2], path, number)
+    if missing := [name for name in names if name not in found]:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 RECORD_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -440,18 +512,32 @@ def _save(figure, path):
     return size
 
 
+def span_text(span):
+    return f"{span[0] / 1e9:g} to {span[1] / 1e9:g} GHz"
+
+
 @_styled
 def plot_sparameters(runs, corners, folder):
-    """S21, S11 and S22 in the band and from 0.1 to 20 GHz; runs holds {corner: (band, wide)} wrdata tables."""
+    """S21, S11 and S22 in the band and across the wide sweep; runs holds {corner: (band, wide)} wrdata tables.
+
+    The band sweep reaches up to the second band, so S21 and S22 are cut to the band and S11 shows the band shaded.
+    """
     written = {}
     for name, label in (("s_2_1", "S21"), ("s_1_1", "S11"), ("s_2_2", "S22")):
+        span = post.INPUT_SPAN if label == "S11" else post.BAND
         figure, (band_axes, wide_axes) = _figure(1, 2)
         for corner in corners:
             band, wide = runs[corner]
-            band_axes.plot(band["frequency"] / 1e9, sparams.db(band[name]), color=COLORS.get(corner), label=corner)
+            sparams.check_span(band["frequency"], *span)
+            inside = band["frequency"] <= span[1] * (1 + 1e-9)
+            band_axes.plot(band["frequency"][inside] / 1e9, sparams.db(band[name][inside]), color=COLORS.get(corner),
+                           label=corner)
             wide_axes.plot(wide["frequency"] / 1e9, sparams.db(wide[name]), color=COLORS.get(corner), label=corner)
-        band_axes.set_title(f"{label}, 5.15 to 5.35 GHz")
-        wide_axes.set_title(f"{label}, 0.1 to 20 GHz")
+        if label == "S11":
+            band_axes.axvspan(post.BAND[0] / 1e9, post.BAND[1] / 1e9, color="grey", alpha=0.15, linewidth=0,
+                              label=span_text(post.BAND))
+        band_axes.set_title(f"{label}, {span_text(span)}")
+        wide_axes.set_title(f"{label}, {span_text(post.SWEEP)}")
         wide_axes.set_xscale("log")
         wide_axes.set_xticks(WIDE_TICKS, [f"{tick:g}" for tick in WIDE_TICKS])
         wide_axes.xaxis.set_minor_formatter(NullFormatter())
@@ -584,6 +670,47 @@ def figure(path, caption):
     return [f".. figure:: plots/{Path(path).name}", ""] + paragraph(caption, "   ")
 
 
+def spoken(names):
+    return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+
+
+def linearity(two_tone, row):
+    """The section on the two-tone IIP3 beside the model's."""
+    lines = section("Linearity")
+    lines += paragraph(
+        f"IIP3 on transistors comes from a two-tone transient on the whole amplifier with lna_core "
+        f"{two_tone['view']}, with tones at 5.225 and 5.275 GHz (``{two_tone['command']}``, {two_tone['date']}, "
+        f"``doc/runs/{Path(TWO_TONE).name}``). The phasors of the third-order products, referred to the tones' "
+        "phases, are fitted to a A^3 + b A^5 over the tones whose products stand 20 dB above the run's numerical "
+        "floor, and IIP3 is where the cubic term alone meets the fundamental. The table gives the lower of the two "
+        "products' sides, the points in its fit and the fit's largest relative misfit, beside the model's IIP3 at "
+        "the same corner.")
+    rows = []
+    for corner, (measured, model, side, points, residual, difference) in two_tone["corners"].items():
+        if measured is None:
+            rows.append([corner, "unmet", "", "", "", f"{model:.2f}", ""])
+        else:
+            rows.append([corner, f"{measured:.2f}", side, points, f"{residual:.4f}", f"{model:.2f}",
+                         f"{difference:+.2f}"])
+    lines += list_table(["Corner", "Two-tone IIP3 (dBm)", "Side", "Points", "Residual", "Model IIP3 (dBm)",
+                         "Model less two-tone (dB)"], rows)
+    met = {corner: values for corner, values in two_tone["corners"].items() if values[0] is not None}
+    if met:
+        gaps = [values[5] for values in met.values()]
+        text = (f"The two-tone IIP3 is lowest at {two_tone['lowest']}, and the model reads {min(gaps):+.1f} to "
+                f"{max(gaps):+.1f} dB against it, so design with the two-tone figures.")
+        if row and "min" in row:
+            below = [corner for corner, values in met.items() if values[0] < row["min"]]
+            text += (f" Every fitted corner also meets the iip3 row's {row['min']:g} dBm on transistors." if not below
+                     else f" At {spoken(below)} the two-tone IIP3 is below the iip3 row's {row['min']:g} dBm.")
+        lines += paragraph(text)
+    if two_tone["unmet"]:
+        lines += paragraph(
+            f"At {spoken(two_tone['unmet'])} the fit is unmet, so the two-tone IIP3 there is not known. The record "
+            "lists each point with its floor and the reason.")
+    return lines
+
+
 def render(context):
     """The datasheet as reStructuredText."""
     run, corners, summaries = context["run"], context["corners"], context["summaries"]
@@ -639,18 +766,28 @@ def render(context):
             lines += paragraph(
                 f"Row ``{summary.name}`` is judged at {', '.join(judged)} alone. At {where} it reads "
                 f"{number(value)} {summary.row.get('unit', '')}, which the limit would not allow there.")
-    if two_tone := context.get("two_tone"):
-        measured = ", ".join(f"{values[0]:.2f} dBm at {name}" for name, values in two_tone["corners"].items())
-        gaps = [values[1] - values[0] for values in two_tone["corners"].values()]
-        lines += paragraph(
-            f"The model's IIP3 is checked on transistors by a two-tone transient on the whole amplifier with the "
-            f"extracted core (``{two_tone['command']}``, {two_tone['date']}, ``doc/runs/{Path(TWO_TONE).name}``). "
-            f"It gives {measured}, lowest at {two_tone['lowest']}, so the model reads {min(gaps):.1f} to "
-            f"{max(gaps):.1f} dB high. Both meet the iip3 row, and the two-tone figures are the ones to design with.")
+
     not_run = [summary.name for summary in summaries.values() if summary.met is None]
     if not_run:
         lines += paragraph(f"The model rows ({', '.join(not_run)}) are marked not run, because ``{CONFIG}`` has "
                            "no model bench yet.")
+
+    # Stability and the upper input band
+    if sp_figures := context.get("sp_figures"):
+        lines += section("Stability to 40 GHz and the shared input")
+        lines += paragraph(
+            f"The sp bench of the run above sweeps {span_text(post.SWEEP)}, and the band up to "
+            f"{post.INPUT_SPAN[1] / 1e9:g} GHz, the top of the second band, which shares the input. The table gives "
+            "its figures for these spans at each corner, with the frequency of each in parentheses. mu is taken "
+            f"from {span_text(post.GAIN)} as well, because below about 3 GHz the blocking capacitors hold it near 1 "
+            "whatever the margin where the amplifier has gain.")
+        lines += list_table(["Corner", *(SP_FIGURES[name] for name in SP_FIGURES)],
+                            [[corner, *(f"{number(found[name])} ({found[partner(name)]:.4g} GHz)" for name in SP_FIGURES)]
+                             for corner, found in sp_figures.items()])
+
+    # Two-tone IIP3
+    if two_tone := context.get("two_tone"):
+        lines += linearity(two_tone, summaries["iip3"].row if "iip3" in summaries else None)
 
     # Mismatch
     sampled = [summary for summary in summaries.values() if summary.row.get("samples")]
@@ -700,7 +837,9 @@ def render(context):
         f"extracted). The S-parameter plots show {shown}, {'which has' if worst == TYPICAL else 'the latter with'} "
         "the lowest S21 in the band.")
     for label in ("S21", "S11", "S22"):
-        lines += figure(plots[label], f"{label} at {shown} from the sp bench, between the rfin and rfout pads.")
+        reach = (f" The band plot reaches {post.INPUT_SPAN[1] / 1e9:g} GHz, with {span_text(post.BAND)} shaded."
+                 if label == "S11" else "")
+        lines += figure(plots[label], f"{label} at {shown} from the sp bench, between the rfin and rfout pads.{reach}")
     lines += figure(plots["noise"], "NF at each corner from the noise bench. The bench computes only 5.15, 5.25 "
                     "and 5.35 GHz, so the plot shows those three points.")
     lines += figure(plots["temperature"],
@@ -714,7 +853,7 @@ def render(context):
     lines += section("Touchstone files")
     lines += paragraph(
         f"``make datasheet`` writes one Touchstone file for each corner into ``{TOUCHSTONE}``. Each holds the "
-        "S-parameters between the rfin and rfout pads from 0.1 to 20 GHz, from the sp bench of the run above, "
+        f"S-parameters between the rfin and rfout pads from {span_text(post.SWEEP)}, from the sp bench of the run above, "
         "and the noise parameters of the whole amplifier seen at the rfin pad at 5.15, 5.25 and 5.35 GHz, "
         "with Rn normalised to 50 ohm. The noise parameters are fitted to .noise runs at seven source "
         "impedances, made with the project's own decks on the core extracted by ``signoff extract`` on "
@@ -798,7 +937,7 @@ def main(argv=None):
         # Read the configuration and the recorded runs
         corner_list, rows, configured = configuration()
         corners = [corner["name"] for corner in corner_list]
-        benches = BENCHES + ([MODEL_BENCH] if MODEL_BENCH in configured else [])
+        benches = BENCHES + [bench for bench in configured if bench not in BENCHES]
         if missing := [bench for bench in BENCHES if bench not in configured]:
             raise MeasurementError(f"{CONFIG} has no bench {', '.join(missing)}")
         if MODEL_BENCH not in configured:
@@ -813,6 +952,10 @@ def main(argv=None):
         record = read_record(ROOT / RECORD, [row for row in rows if row.get("samples")])
         port_names = ports()
 
+        if sorted(two_tone["corners"]) != sorted(corners):
+            raise MeasurementError(f"{TWO_TONE} holds {', '.join(two_tone['corners'])}, the run needs "
+                                   f"{', '.join(corners)}")
+
         # Simulate every bench at every corner
         command = simulate(benches, corners, args.jobs, OUT)
         date = datetime.date.today().isoformat()
@@ -826,6 +969,10 @@ def main(argv=None):
                 unit = f" {summary.row['unit']}" if summary.row.get("unit") else ""
                 print(f"  {summary.name:18s} {number(summary.minimum[0])} to {number(summary.maximum[0])}{unit}, "
                       f"typical {number(summary.typical)}, {met_text(summary)}")
+
+        # Read the sp bench's figures with their frequencies
+        names = [figure for name in SP_FIGURES for figure in (name, partner(name))]
+        sp_figures = {corner: post_figures(spec / "sp" / corner, names) for corner in corners}
 
         # Plot the run
         plots = ROOT / PLOTS
@@ -855,7 +1002,7 @@ def main(argv=None):
             raise MeasurementError(f"{touchstone.shown(model_path)} is missing; make model writes it. {DOC} was not written")
         context = {"run": {"command": command, "date": date, "jobs": args.jobs}, "corners": corner_list,
                    "summaries": summaries, "record": record, "sweep": sweep, "model": model, "plots": written,
-                   "two_tone": two_tone,
+                   "two_tone": two_tone, "sp_figures": sp_figures,
                    "worst": worst, "ports": port_names,
                    "noise": {name: (path, points, bench_nf[name]) for name, (path, points) in files.items()}}
         (ROOT / DOC).write_text(render(context))

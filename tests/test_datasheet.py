@@ -3,15 +3,18 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import CASES
-from hemla import datasheet, noiseparams, touchstone
+from hemla import datasheet, noiseparams, touchstone, twotone
 from hemla.ngspice import MeasurementError
 
 VALUES = CASES / "datasheet_values.csv"
 SWEEP = CASES / "datasheet_sweep.txt"
 RECORD = CASES / "datasheet_record.txt"
+TWO_TONE = CASES / "datasheet_twotone.txt"
+POST = CASES / "datasheet_post.log"
 MODEL = CASES / "datasheet_model.json"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 
@@ -98,6 +101,20 @@ def test_a_garbled_value_or_file_fails(tmp_path):
     headless.write_text("gain_up,tt,12.5\n")
     with pytest.raises(MeasurementError, match="columns"):
         datasheet.table(headless, [gain("gain_up")], CORNERS)
+
+
+def test_a_row_with_conditions_is_summed_up_by_corner(tmp_path):
+    lifted = {"name": "k_lifted", "figure": "sp.k_min", "min": 1, "at": {"lground": "0.4n"}}
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "k_lifted,tt lground=0.4n,1.05,,schematic\nk_lifted,ss_hot lground=0.4n,0.98,,schematic\n"
+                    "k_lifted,ff_cold lground=0.4n,1.12,,schematic\n")
+    summary = datasheet.table(path, [lifted], CORNERS)["k_lifted"]
+    assert summary.minimum == (0.98, "ss_hot") and summary.maximum == (1.12, "ff_cold")
+    assert summary.met is False
+    assert datasheet.netlists(path)[("k_lifted", "ss_hot")] == "schematic"
+    with pytest.raises(MeasurementError, match="no at conditions"):
+        datasheet.table(path, [{**lifted, "at": {}}], CORNERS)
 
 
 def test_the_netlist_column_must_agree_with_the_cells(tmp_path):
@@ -229,13 +246,16 @@ def test_the_datasheet_names_every_row_and_its_run(tmp_path):
     for summary in summaries.values():
         summary.view = "extracted"
     summaries["iip3"] = datasheet.Summary({"name": "iip3", "figure": "model.iip3_dbm", "min": -12, "unit": "dBm"})
+    (tmp_path / "post.log").write_text(POST.read_text())
     parameters = noiseparams.NoiseParameters(fmin=1.5, rn=14.6, yopt=1 / (73 + 15j))
     context = {
         "run": {"command": "signoff sim signoff/hemla.toml sp", "date": "2026-12-24", "jobs": 2},
         "corners": [{"name": name, "process": name[:2], "vdd": 1.2, "temp": 27} for name in CORNERS],
         "summaries": summaries, "record": datasheet.read_record(RECORD, [POWER]),
         "sweep": datasheet.read_sweep(SWEEP), "model": datasheet.read_model(MODEL), "worst": "ss_hot",
-        "two_tone": datasheet.read_two_tone(CASES / "datasheet_twotone.txt"),
+        "two_tone": datasheet.read_two_tone(TWO_TONE),
+        "sp_figures": {"tt": datasheet.post_figures(tmp_path, [
+            figure for name in datasheet.SP_FIGURES for figure in (name, datasheet.partner(name))])},
         "plots": {name: Path(f"{name}.png") for name in ("S21", "S11", "S22", "noise", "temperature", "startup")},
         "ports": ["rfin", "rfout", "vdd", "vss"],
         "noise": {"tt": (Path("hemla_tt.s2p"), [touchstone.NoisePoint(5.25e9, parameters)], 1.84)},
@@ -251,7 +271,14 @@ def test_the_datasheet_names_every_row_and_its_run(tmp_path):
     assert "Row ``power`` is judged at tt alone. At ff_cold it reads 12.00 mW" in text
     assert "- +0.28" in text and "die temperature" in text
     assert "73.0 + j15.0" in text
-    assert "lowest at ss_hot, so the model reads 6.4 to 8.7 dB high" in " ".join(text.split())
+    flat = " ".join(text.split())
+    assert "lowest at ss_hot, and the model reads +6.6 to +9.2 dB against it" in flat
+    assert "Every fitted corner also meets the iip3 row's -12 dBm on transistors." in flat
+    assert "At ff_cold the fit is unmet" in flat
+    assert "     - unmet\n" in text and "     - 0.92\n" in text
+    assert "- -11.98 (5.825 GHz)" in text and "- 1.006 (40.19 GHz)" in text
+    assert datasheet.spoken(["tt"]) == "tt" and datasheet.spoken(["tt", "ss_hot", "ff_cold"]) == "tt, ss_hot and ff_cold"
+    assert "from 0.1 to 40 GHz" in flat
     assert "     - 1.76\n" in text
 
 
@@ -261,24 +288,86 @@ def test_figures_keep_four_digits_and_at_most_four_decimals():
 
 
 def test_two_tone_record():
-    found = datasheet.read_two_tone(CASES / "datasheet_twotone.txt")
-    assert found["corners"] == {"tt": (2.65, 11.34), "ss_hot": (1.13, 8.60), "ss_cold": (2.06, 8.45)}
-    assert found["lowest"] == "ss_hot"
-    assert found["date"] == "2026-12-24"
+    found = datasheet.read_two_tone(TWO_TONE)
+    assert found["corners"]["tt"] == (2.15, 11.34, "low", "6/6", 0.0188, 9.19)
+    assert found["corners"]["ss_hot"] == (0.92, 8.60, "high", "5/6", 0.0231, 7.68)
+    assert found["corners"]["ff_cold"] == (None, 10.05, None, None, None, None)
+    assert list(found["corners"]) == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+    assert found["lowest"] == "ss_hot" and found["unmet"] == ["ff_cold"]
+    assert found["date"] == "2026-12-24" and found["view"] == "extracted"
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda lines: lines[:-1], "no lowest corner"),
-    (lambda lines: lines[:-1] + ["Lowest two-tone IIP3: tt at 2.65 dBm"], "not the corner with the lowest"),
-    (lambda lines: [line.replace(" 1.13 ", " 1.1x ") for line in lines], "not a number"),
-    (lambda lines: lines[:3] + ["tt 2.65"] + lines[4:], "not a line of the IIP3 table"),
+    (lambda lines: lines[:-1], "no unmet corners"),
+    (lambda lines: lines[:-2] + ["Lowest two-tone IIP3: tt at 2.15 dBm"] + lines[-1:], "not the corner with the lowest"),
+    (lambda lines: [line.replace(" 0.92 ", " 0.9x ") for line in lines], "not a number"),
+    (lambda lines: lines[:5] + ["tt 2.15"] + lines[6:], "not a line of the IIP3 table"),
     (lambda lines: lines[1:], "Generated by"),
     (lambda lines: [line for line in lines if not line.startswith("corner")], "no table"),
+    (lambda lines: lines[:-1] + ["Unmet corners: none"], "differ"),
+    (lambda lines: lines + ["model: not given"], "after the unmet corners"),
+    (lambda lines: [line.replace("+9.19", "+8.19") for line in lines], "not the model's less"),
+    (lambda lines: [line.replace("11.34", "-") for line in lines], "not a number"),
+    (lambda lines: [lines[0].replace("extracted core", "core")] + lines[1:], "neither"),
+    (lambda lines: [line.replace("   low    6/6", "  both    6/6") for line in lines], "no side or points"),
 ])
 def test_garbled_two_tone_record_fails(tmp_path, edit, message):
     broken = tmp_path / "twotone.txt"
-    broken.write_text("\n".join(edit((CASES / "datasheet_twotone.txt").read_text().splitlines())) + "\n")
+    broken.write_text("\n".join(edit(TWO_TONE.read_text().splitlines())) + "\n")
     with pytest.raises(MeasurementError, match=message):
         datasheet.read_two_tone(broken)
     with pytest.raises(MeasurementError, match="is missing"):
         datasheet.read_two_tone(tmp_path / "nowhere.txt")
+
+
+@pytest.mark.parametrize("unmet", [[], ["ss_cold"], ["tt", "ss_hot", "ss_cold"]])
+def test_two_tone_summary_reads_back(tmp_path, capsys, unmet):
+    found = {name: None if name in unmet else (value, "high", "6/6", 0.0123)
+             for name, value in (("tt", 2.5), ("ss_hot", 1.25), ("ss_cold", -0.5))}
+    model = {"tt": 11.0, "ss_hot": 8.0, "ss_cold": 9.5}
+    twotone.summary(found, model)
+    path = tmp_path / "twotone.txt"
+    path.write_text("# Generated by: make twotone, run on 2026-12-24 at commit 48fab0b; extracted core\n"
+                    + capsys.readouterr().out)
+    record = datasheet.read_two_tone(path)
+    assert record["unmet"] == unmet
+    assert record["corners"]["ss_hot"][1] == 8.0
+    met = {name: values[0] for name, values in found.items() if values}
+    assert record["lowest"] == (min(met, key=met.get) if met else None)
+
+
+def test_sp_figures_are_read_from_the_post_log(tmp_path):
+    names = ["s11_5g825_max_db", "s11_5g825_max_ghz", "mu_3g_min", "k_40g_min_ghz"]
+    (tmp_path / "post.log").write_text(POST.read_text())
+    assert datasheet.post_figures(tmp_path, names) == {"s11_5g825_max_db": -11.9831204, "s11_5g825_max_ghz": 5.825,
+                                                      "mu_3g_min": 1.04411535, "k_40g_min_ghz": 40.1945033}
+    assert datasheet.partner("s11_5g825_max_db") == "s11_5g825_max_ghz"
+    assert datasheet.partner("mu_3g_min") == "mu_3g_min_ghz"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("mu_3g_min = 1.04411535\n", ""), "holds no mu_3g_min"),
+    (lambda text: text.replace("1.04411535", "1.04.4"), "not a number"),
+    (lambda text: text + "mu_3g_min = 1.1\n", "printed twice"),
+    (lambda text: text + "Error: the sweep covers 0.1 to 20 GHz\n", "not a 'name = value' line"),
+])
+def test_a_broken_post_log_fails(tmp_path, edit, message):
+    (tmp_path / "post.log").write_text(edit(POST.read_text()))
+    with pytest.raises(MeasurementError, match=message):
+        datasheet.post_figures(tmp_path, ["mu_3g_min"])
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.post_figures(tmp_path / "none", ["mu_3g_min"])
+
+
+def sweep_table(start, stop, points, log=False):
+    frequency = np.geomspace(start, stop, points) if log else np.linspace(start, stop, points)
+    s = 0.3 * np.exp(-1j * frequency / 1e9)
+    return {"frequency": frequency, "s_1_1": s, "s_2_1": 4 * s, "s_1_2": 0.01 * s, "s_2_2": s}
+
+
+def test_band_plots_need_the_band_and_the_upper_input(tmp_path):
+    wide = sweep_table(0.1e9, 40.2e9, 600, log=True)
+    written = datasheet.plot_sparameters({"tt": (sweep_table(5.15e9, 5.825e9, 136), wide)}, ["tt"], tmp_path)
+    assert sorted(written) == ["S11", "S21", "S22"] and all(path.is_file() for path, _ in written.values())
+    with pytest.raises(MeasurementError, match="covers"):
+        datasheet.plot_sparameters({"tt": (sweep_table(5.15e9, 5.35e9, 41), wide)}, ["tt"], tmp_path)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, write_wrdata
-from hemla import twotone
+from hemla import runner, twotone
 from hemla.linearity import iip3_dbm
 from hemla.ngspice import MeasurementError
 
@@ -48,14 +48,16 @@ def test_plan_rejects_products_off_the_band_or_grid(f1, f2, message):
         twotone.plan(f1, f2)
 
 
-def test_amplitudes_of_two_tones_and_their_products():
+def test_phasors_of_two_tones_and_their_products():
     # Products 66 and 60 dB below the tones, beside a beat, a second and a third harmonic
     time = uneven_time()
-    found = twotone.amplitudes(time, record(time, two_tone_parts(0.04, 2e-5, 4e-5)), TONES)
-    assert found["f1"] == pytest.approx(0.04, rel=1e-5)
-    assert found["f2"] == pytest.approx(0.04, rel=1e-5)
-    assert 20 * np.log10(found["low"] / 2e-5) == pytest.approx(0, abs=0.01)
-    assert 20 * np.log10(found["high"] / 4e-5) == pytest.approx(0, abs=0.01)
+    found = twotone.phasors(time, record(time, two_tone_parts(0.04, 2e-5, 4e-5)), TONES)
+    assert found["f1"] == pytest.approx(0.04 * np.exp(0.3j), rel=1e-5)
+    assert found["f2"] == pytest.approx(0.04 * np.exp(-1.1j), rel=1e-5)
+    assert 20 * np.log10(abs(found["low"]) / 2e-5) == pytest.approx(0, abs=0.01)
+    assert 20 * np.log10(abs(found["high"]) / 4e-5) == pytest.approx(0, abs=0.01)
+    assert np.angle(found["low"]) == pytest.approx(2.0, abs=1e-3)
+    assert np.angle(found["high"]) == pytest.approx(0.4, abs=1e-3)
 
 
 def test_powers_into_50_ohm():
@@ -67,48 +69,194 @@ def test_powers_into_50_ohm():
             function(0.0)
 
 
-def test_cubic_gives_the_known_intercept():
-    # y = a1 x + a3 x^3 driven by the EMF itself, so IIP3 is the memoryless one at a gain of 1 (-6.5 dBm)
+def emf_of(pin):
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
+
+
+# A memory of complex coefficients: gain, its compression, and the products' cubic and quintic terms
+GAIN, COMPRESSION = 3.9 * np.exp(0.4j), -40 * np.exp(0.9j)
+CUBIC, QUINTIC = 80 * np.exp(2.1j), 2.5e4 * np.exp(-0.7j)
+POWERS = [-40.0, -37.0, -34.0, -31.0, -28.0, -25.0]
+
+
+def synthetic_point(pin, seed, cubic=CUBIC, quintic=QUINTIC, seventh=0.0, error=0.0):
+    """Source and output phasors at one power, the tones at phases drawn from seed."""
+    rng = np.random.default_rng(seed)
+    first, second = np.exp(2j * np.pi * rng.random(2))
+    amplitude = emf_of(pin)
+    product = cubic * amplitude ** 3 + quintic * amplitude ** 5 + seventh * amplitude ** 7
+    tone = GAIN * amplitude + COMPRESSION * amplitude ** 3
+    return {"source": {"f1": amplitude * first, "f2": amplitude * second},
+            "output": {"f1": tone * first, "f2": tone * second,
+                       "low": (product + error) * first ** 2 * np.conj(second),
+                       "high": (product - error) * second ** 2 * np.conj(first)}}
+
+
+def side_inputs(points):
+    phasors = [twotone.referred(point["source"], point["output"]) for point in points]
+    return ([abs(point["source"]["f1"]) for point in points], [phasor["f1"] for phasor in phasors],
+            [phasor["low"] for phasor in phasors])
+
+
+KNOWN_IIP3 = twotone.available_dbm(np.sqrt(abs(GAIN) / abs(CUBIC)))
+
+
+def test_referred_phasors_take_out_the_tone_phases():
+    points = [synthetic_point(-30.0, seed) for seed in (1, 2)]
+    for point in points:
+        phasor = twotone.referred(point["source"], point["output"])
+        amplitude = emf_of(-30.0)
+        assert phasor["f2"] == pytest.approx(GAIN * amplitude + COMPRESSION * amplitude ** 3, rel=1e-12)
+        assert phasor["low"] == pytest.approx(CUBIC * amplitude ** 3 + QUINTIC * amplitude ** 5, rel=1e-12)
+        assert phasor["high"] == pytest.approx(phasor["low"], rel=1e-12)
+    with pytest.raises(MeasurementError, match="missing"):
+        twotone.referred({"f1": 0.1, "f2": 0.0}, points[0]["output"])
+
+
+def test_phasor_fit_returns_the_cubic_term():
+    # The quintic term is 0.36 of the cubic one at the top, so a point's own IIP3 is off by 1.3 dB there
+    amplitudes, fundamentals, products = side_inputs([synthetic_point(pin, seed) for seed, pin in enumerate(POWERS)])
+    fit = twotone.fit_side(amplitudes, fundamentals, products, [-200.0] * len(POWERS))
+    assert fit.unmet is None and fit.kept == [True] * len(POWERS)
+    assert fit.cubic == pytest.approx(CUBIC, rel=1e-9)
+    assert fit.quintic == pytest.approx(QUINTIC, rel=1e-6)
+    assert fit.gain == pytest.approx(GAIN, rel=1e-9)
+    assert fit.residual < 1e-9
+    assert fit.iip3 == pytest.approx(KNOWN_IIP3, abs=1e-6)
+    top = twotone.delivered_dbm(abs(fundamentals[-1])) - twotone.delivered_dbm(abs(products[-1]))
+    assert abs(POWERS[-1] + top / 2 - KNOWN_IIP3) > 1.0
+
+
+@pytest.mark.parametrize("cubic, quintic", [(2 * CUBIC, QUINTIC), (CUBIC, -QUINTIC), (-CUBIC, QUINTIC)])
+def test_phasor_fit_tells_a_factor_of_two_or_a_sign(cubic, quintic):
+    points = [synthetic_point(pin, seed, cubic, quintic) for seed, pin in enumerate(POWERS)]
+    fit = twotone.fit_side(*side_inputs(points), [-200.0] * len(POWERS))
+    assert fit.cubic == pytest.approx(cubic, rel=1e-9)
+    assert fit.quintic == pytest.approx(quintic, rel=1e-6)
+    assert fit.iip3 == pytest.approx(KNOWN_IIP3 - (3.0103 if abs(cubic) > abs(CUBIC) else 0), abs=1e-3)
+
+
+@pytest.mark.parametrize("a5", [0.0, 4500.0, -4500.0])
+def test_memoryless_cubic_plus_quintic_gives_the_cubic_intercept(a5):
+    # y = a1 x + a3 x^3 + a5 x^5 of the EMF itself, so IIP3 is the memoryless one at a gain of 1 (-6.5 dBm)
     a1, a3 = 4.0, -60.0
     time = uneven_time()
-    powers_in, fundamental, third = [], [], []
-    for pin in (-50.0, -45.0, -40.0):
-        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
-        x = record(time, [(TONES["f1"][0], emf, 0.0), (TONES["f2"][0], emf, 0.0)]) - 0.35
-        found = twotone.amplitudes(time, a1 * x + a3 * x ** 3, TONES)
-        powers_in.append(twotone.available_dbm(emf))
-        fundamental.append(twotone.delivered_dbm(found["f1"]))
-        third.append(twotone.delivered_dbm(found["low"]))
-    slopes, iip3 = twotone.extrapolate(powers_in, fundamental, third)
-    assert slopes["fundamental"] == pytest.approx(1, abs=2e-3)
-    assert slopes["third"] == pytest.approx(3, abs=2e-3)
-    assert iip3 == pytest.approx(iip3_dbm(a1, a3, gain=1), abs=0.01)
+    amplitudes, fundamentals, products = [], [], []
+    for pin in POWERS:
+        parts = [(TONES["f1"][0], emf_of(pin), 0.3), (TONES["f2"][0], emf_of(pin), -1.1)]
+        x = record(time, parts) - 0.35
+        source = twotone.phasors(time, x, {name: TONES[name] for name in ("f1", "f2")})
+        output = twotone.phasors(time, a1 * x + a3 * x ** 3 + a5 * x ** 5, TONES)
+        phasor = twotone.referred(source, output)
+        amplitudes.append(abs(source["f1"]))
+        fundamentals.append(phasor["f1"])
+        products.append(phasor["low"])
+    fit = twotone.fit_side(amplitudes, fundamentals, products, [-200.0] * len(POWERS))
+    assert fit.unmet is None
+    assert fit.iip3 == pytest.approx(iip3_dbm(a1, a3, gain=1), abs=0.02)
+    assert fit.cubic == pytest.approx(0.75 * a3, rel=2e-3)
+    assert fit.quintic.real == pytest.approx(25 / 8 * a5, abs=0.02 * 25 / 8 * 4500)
 
 
-def test_intercept_of_two_known_lines():
-    # y = x + 10 and y = 3 x - 20 meet at x = 15
-    assert twotone.intercept((1.0, 10.0), (3.0, -20.0)) == pytest.approx(15.0)
-    assert twotone.intercept((3.0, -20.0), (1.0, 10.0)) == pytest.approx(15.0)
-    with pytest.raises(MeasurementError, match="parallel"):
-        twotone.intercept((1.0, 10.0), (1.0, -20.0))
+def test_points_below_the_floor_are_dropped():
+    # The lowest two points are garbled but stand 19.99 and 5 dB above their floors; the third stands exactly 20 dB
+    points = [synthetic_point(pin, seed) for seed, pin in enumerate(POWERS)]
+    amplitudes, fundamentals, products = side_inputs(points)
+    products[0] *= 3 * np.exp(1j)
+    products[1] *= -0.5
+    levels = [twotone.delivered_dbm(abs(product)) for product in products]
+    floors = [levels[0] - 19.99, levels[1] - 5, levels[2] - 20] + [level - 40 for level in levels[3:]]
+    fit = twotone.fit_side(amplitudes, fundamentals, products, floors)
+    assert fit.kept == [False, False, True, True, True, True]
+    assert fit.iip3 == pytest.approx(KNOWN_IIP3, abs=1e-6)
+    assert fit.residual < 1e-9
 
 
-def test_extrapolated_lines_meet_at_iip3():
-    # Gain 12 dB and IIP3 -5 dBm: IM3 = Pin + 12 - 2 (-5 - Pin) = 3 Pin + 22
-    pin = np.array([-40.0, -35.0, -30.0])
-    slopes, iip3 = twotone.extrapolate(pin, pin + 12, 3 * pin + 22)
-    assert slopes == pytest.approx({"fundamental": 1.0, "third": 3.0})
-    assert iip3 == pytest.approx(-5.0)
+def test_too_few_points_above_the_floor_leave_the_side_unmet():
+    amplitudes, fundamentals, products = side_inputs([synthetic_point(pin, seed) for seed, pin in enumerate(POWERS)])
+    floors = [twotone.delivered_dbm(abs(product)) - 10 for product in products[:-2]] + [-200.0, -200.0]
+    fit = twotone.fit_side(amplitudes, fundamentals, products, floors)
+    assert fit.unmet == "2 of 6 points stand 20 dB above the floor, 3 are needed"
+    assert fit.iip3 is None and fit.cubic is None
 
 
-@pytest.mark.parametrize("fundamental, third, message", [
-    ([-28.0, -23.0, -19.0], [-98.0, -83.0, -68.0], "fundamental slope"),
-    ([-28.0, -23.0, -18.0], [-98.0, -88.0, -78.0], "third slope"),
-    ([-28.0, -23.0, -18.0], [-98.0, np.nan, -68.0], "nan"),
+def test_a_bad_residual_leaves_the_side_unmet():
+    # A seventh-order term as large as the cubic one at the top cannot be told from a and b
+    amplitude = emf_of(POWERS[-1])
+    seventh = abs(CUBIC) / amplitude ** 4
+    points = [synthetic_point(pin, seed, seventh=seventh) for seed, pin in enumerate(POWERS)]
+    fit = twotone.fit_side(*side_inputs(points), [-200.0] * len(POWERS))
+    assert fit.residual > twotone.WORST_RESIDUAL
+    assert fit.iip3 is None and fit.unmet.startswith("the residual")
+
+
+@pytest.mark.parametrize("amplitudes, phasors, message", [
+    ([0.01, 0.02, 0.03], [1e-5, np.nan, 3e-5], "nan"),
+    ([0.01, 0.02, 0.03], [1e-5, 2e-5], "as many"),
+    ([0.0, 0.02, 0.03], [1e-5, 2e-5, 3e-5], "not positive"),
+    ([0.01, 0.02, 0.02], [1e-5, 2e-5, 3e-5], "2 distinct"),
+    ([0.01, 0.02, 0.03], [1e-5, 0.0, 3e-5], "zero"),
 ])
-def test_slopes_off_the_small_signal_lines_fail(fundamental, third, message):
+def test_garbled_points_fail_the_fit(amplitudes, phasors, message):
     with pytest.raises(MeasurementError, match=message):
-        twotone.extrapolate([-40.0, -35.0, -30.0], fundamental, third)
+        twotone.fit_odd(amplitudes, phasors, 3)
+
+
+def test_intercept_of_gain_and_cubic_term():
+    # |g| 4 and |a| 45 meet at A = 0.298 V, -6.5 dBm available
+    assert twotone.intercept_dbm(4.0, -45.0) == pytest.approx(iip3_dbm(4.0, -60.0, gain=1))
+    assert twotone.intercept_dbm(4.0j, 45.0) == pytest.approx(iip3_dbm(4.0, -60.0, gain=1))
+    with pytest.raises(MeasurementError, match="unbounded"):
+        twotone.intercept_dbm(4.0, 0.0)
+
+
+def corner_runs(error=1e-9, settling=0.0):
+    """runs, floors and recheck of report_corner from the synthetic amplifier; error is the floor run's change."""
+    runs = [(synthetic_point(pin, seed), 90.0) for seed, pin in enumerate(POWERS)]
+    floors = [(synthetic_point(pin, seed, error=error * emf_of(pin)), 110.0) for seed, pin in enumerate(POWERS)]
+    late = synthetic_point(POWERS[-1], 99, cubic=CUBIC * 10 ** (-settling / 10))
+    return runs, floors, ((late, 240.0, 250e-9), 100e-9)
+
+
+CORNER = {"process": "tt", "vdd": 1.2, "temp": 27}
+
+
+def test_a_corner_reports_its_fit(capsys):
+    found = twotone.report_corner("tt", CORNER, POWERS, *corner_runs())
+    text = capsys.readouterr().out
+    assert found[0] == pytest.approx(KNOWN_IIP3, abs=1e-6)
+    assert found[2] == "6/6" and found[3] < 1e-9
+    assert f"IIP3 {KNOWN_IIP3:.2f} dBm" in text
+    assert text.count("low and high") == 6
+
+
+@pytest.mark.parametrize("case, message", [
+    ("failed run", "1 run failed"),
+    ("floor", "low side: 0 of 6 points"),
+    ("settling", "moves by more than 0.1 dB"),
+])
+def test_a_corner_without_a_fit_is_printed_unmet(capsys, case, message):
+    runs, floors, recheck = corner_runs(error=1.0 if case == "floor" else 1e-9,
+                                        settling=0.5 if case == "settling" else 0.0)
+    if case == "failed run":
+        runs[2] = runner.SimulationError("ngspice failed in pin-24: Timestep too small")
+    assert twotone.report_corner("ss_hot", CORNER, POWERS, runs, floors, recheck) is None
+    text = capsys.readouterr().out
+    assert "IIP3 unmet" in text and message in text
+    # Every point that ran is still printed
+    assert sum(line.startswith(f"  {pin:8.2f}") for line in text.splitlines() for pin in POWERS) == 6
+
+
+@pytest.mark.parametrize("order", [["tt", "ss_hot", "ff_cold"], ["ff_cold", "ss_hot", "tt"]])
+def test_summary_names_the_lowest_and_the_unmet(capsys, order):
+    results = {"tt": (2.5, "low", "6/6", 0.01), "ss_hot": None, "ff_cold": (1.25, "high", "5/6", 0.02)}
+    found = {name: results[name] for name in order}
+    model = {"tt": 11.0, "ss_hot": 8.0, "ff_cold": 9.0}
+    assert twotone.summary(found, model) == ["ss_hot"]
+    text = capsys.readouterr().out
+    assert "Lowest two-tone IIP3: ff_cold at 1.25 dBm" in text
+    assert "Unmet corners: ss_hot" in text
+    assert "+7.75" in text
 
 
 @pytest.mark.parametrize("sides", [
@@ -129,7 +277,7 @@ def test_point_iip3_on_each_side():
 def test_short_record_fails():
     time = uneven_time(start=110e-9)
     with pytest.raises(MeasurementError, match="spans 30.000 ns"):
-        twotone.amplitudes(time, record(time, two_tone_parts(0.04, 2e-5, 2e-5)), TONES)
+        twotone.phasors(time, record(time, two_tone_parts(0.04, 2e-5, 2e-5)), TONES)
 
 
 def test_garbled_record_fails():
@@ -137,11 +285,11 @@ def test_garbled_record_fails():
     values = record(time, two_tone_parts(0.04, 2e-5, 2e-5))
     values[500] = np.nan
     with pytest.raises(MeasurementError, match="nan"):
-        twotone.amplitudes(time, values, TONES)
+        twotone.phasors(time, values, TONES)
     with pytest.raises(MeasurementError):
-        twotone.amplitudes(time[::-1], values[::-1], TONES)
+        twotone.phasors(time[::-1], values[::-1], TONES)
     with pytest.raises(MeasurementError):
-        twotone.amplitudes(time, values[:-1], TONES)
+        twotone.phasors(time, values[:-1], TONES)
 
 
 def test_run_folder_is_read(tmp_path):
@@ -151,7 +299,7 @@ def test_run_folder_is_read(tmp_path):
     source = record(time, [(TONES["f1"][0], emf, 0.0), (TONES["f2"][0], emf / np.sqrt(2), 0.0)]) - 0.35
     output = record(time, two_tone_parts(0.1, 1e-4, 1e-4)) - 0.35
     write_wrdata(tmp_path / "twotone.txt", "time", time, {"v(src)": source, "v(rfout)": output})
-    powers = twotone.point_powers(tmp_path, TONES)
+    powers = twotone.point_powers(twotone.read_point(tmp_path, TONES))
     assert powers["pin"] == pytest.approx(-30.0, abs=1e-3)
     assert powers["pin_f2"] == pytest.approx(-33.01, abs=1e-3)
     assert powers["f1"] == pytest.approx(-10.0, abs=1e-3)
@@ -163,12 +311,12 @@ def test_run_folder_is_read(tmp_path):
 def test_broken_run_files_fail(tmp_path, case):
     (tmp_path / "twotone.txt").write_text((CASES / case).read_text())
     with pytest.raises(MeasurementError):
-        twotone.point_powers(tmp_path, TONES)
+        twotone.read_point(tmp_path, TONES)
 
 
 def test_missing_run_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="does not exist"):
-        twotone.point_powers(tmp_path, TONES)
+        twotone.read_point(tmp_path, TONES)
 
 
 def test_model_figures_are_read(tmp_path):
