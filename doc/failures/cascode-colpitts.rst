@@ -28,3 +28,9 @@ extracted ss_cold netlist, 3, 5, 10 and 40 ohm gave K of 1.40, 1.53, 1.55 and
 1.14. The 5 ohm value costs 0.06 dB of NF and 0.1 dB of S21 at tt. With the
 final coils and output match, K is at least 1.33 at every corner on the
 extracted core (``doc/runs/signoff_hemla.txt``).
+
+Rdamp is now about 25 ohm of rppd in series with Ccas on vdd, because the lsret
+bond brought a second mode near 9.4 GHz that 5 ohm does not damp
+(``doc/failures/lsret-bond-stability.rst``). rppd is used because rsil at that
+value loses the damping at ff_cold through its temperature coefficient, as a
+review trial found (design review, R7.3); that trial was not repeated here.

@@ -63,3 +63,9 @@ copy with the wider mirror) picked Lg 2.3 nH, Ls 0.5 nH and Ld 2.0 nH. The extra
 11.59 dB (ss_cold), S11 of at most -12.19 dB (ff_hot), K of at least 1.039 and
 mu of at least 1 at every corner (``doc/runs/package_corners.txt``). With half
 the downbonds, K is at least 1.03 (``doc/runs/package_0n4.txt``).
+
+Superseded
+----------
+Ccas on lsret held only while the testbenches tied lsret to the board. With
+lsret on its own bond it made the amplifier potentially unstable, and Ccas now
+returns to vdd through 25 ohm of rppd (``doc/failures/lsret-bond-stability.rst``).

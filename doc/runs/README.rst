@@ -123,6 +123,36 @@ on the schematic.
      - ``signoff sim ... kick`` on copies with a negative conductance across
        the drain tank
      - The kick testbench on a damped tank and on one that oscillates
+   * - ``package_lsret_baseline.txt``, ``package_lsret_baseline_noise.txt``
+     - ``signoff sim signoff/hemla.toml sp`` and ``noise`` at every corner,
+       the noise run in a worktree of the earlier circuit
+     - The circuit with Ccas on lsret, once lsret has its own bond: K, mu,
+       S-parameters and NF, the failing baseline of the bonded package
+   * - ``coils_bonded.txt``
+     - ``signoff sim signoff/hemla.toml sp --at ldrain=... --at lgate=... --at
+       lsource=...``
+     - The coil grid on every bond at every corner, each point also with one
+       downbond lifted on each return, from which Lg, Ls and Ld were chosen
+   * - ``rdamp_scan.txt``
+     - ``python3 -m hemla.damping build/all``
+     - NF, S21, S11, K and mu from 3 to 20 GHz with Rdamp from 5 to 50 ohm,
+       on every bond and with one downbond lifted
+   * - ``corners_bonded.txt``
+     - ``signoff sim signoff/hemla.toml sp noise drift tone startup loop
+       model`` at every corner
+     - Every bench but the kick at the five corners with every die port on
+       its bond, and 20 mismatch samples at each
+   * - ``current_ff_hot_20.txt``, ``oppoint_ff_hot.txt``
+     - ``signoff sim ... startup --corner ff_hot --samples 20`` and
+       ``python3 -m hemla.oppoint --corner ff_hot``
+     - The highest core current of any corner or sample, for the redraw's
+       current density
+   * - ``kick_terminations.txt``, ``kick_fault.txt``
+     - ``signoff sim ... sp`` on a copy with the Ccas-on-lsret fault, then
+       ``python3 -m hemla.kick``; ``signoff sim ... kick`` on the design and the
+       fault
+     - The lossless terminations at the fault's least K, and the kick of the
+       intact design and of the fault on them, on both bond values
    * - ``vcas_weak_trial.txt``
      - ``python3 -m hemla.oppoint`` on copies with a narrower Mweak
      - M1's, Mb's and Mbc's headroom at the hot and the cold crossing against
@@ -153,14 +183,16 @@ on the schematic.
      - The model fault moves the model's NF and the testbench's past 4.0 dB
        together
    * - ``twotone.txt``
-     - ``python3 -m hemla.twotone ... --powers=-30,-27.5,-25,-22.5,-20``
-     - Two-tone IIP3 on the extracted core with the package at tt, ss_hot and
-       ss_cold, five powers each, with the settling check and the model's IIP3
-       beside it
+     - ``make twotone JOBS=4``
+     - Two-tone IIP3 on the extracted core with the package at the five
+       corners, six powers from -30 to -15 dBm a tone (the default then), each
+       run again at reltol=1e-5 for its numerical floor. It gives the fit of
+       each product's phasors with its residual, the settling check and the
+       model's IIP3 beside it
    * - ``twotone_package_low_powers.txt``
      - ``make twotone`` (``python3 -m hemla.twotone``, -35 to -25 dBm)
-     - The first two-tone run with the package, stopped by its slope check at
-       tt, where IM3 at the lowest powers nears the simulator's floor
+     - The first two-tone run with the package, stopped by the slope check
+       that the phasor fit has replaced, at tt
    * - ``twotone_diagnosis.txt``
      - ``python3 -m hemla.twotone --corners tt`` on copies with the deck changed
      - Which nonlinearity the model leaves out: the pads, the drain's swing and
