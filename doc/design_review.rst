@@ -6,7 +6,8 @@ Before design work, concrete cases were worked through the plan by hand
 A second reading of the plan added R2.1, a review of the first circuit added
 R3.1 to R3.5, a review of the signed-off amplifier added R4.1 to R4.12, and a
 review of the plan for the package, the drawn blocks and the modes added R5.1
-to R5.4. The table keeps each case that held, its severity, the fix, what
+to R5.4, a review of the amplifier on its package added R6.1 to R6.6, and a
+review of the next steps' plan added R7.1 to R7.5. The table keeps each case that held, its severity, the fix, what
 covers it now, and its state. Figures are from the runs named in the last
 column, all on 2026-12-24. Rows that name the extracted core simulate the
 netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
@@ -193,15 +194,11 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        and 0.125 ohm of ground, K falls to 0.85 at tt and 0.64 at ss_cold.
      - high
      - Every testbench carries ``models/package.sp``: the die's vss through
-       0.2 nH and 0.1 ohm, Ls and Ccas on their own return (lsret). The
-       reference's output mirror is widened to 140 um, and Lg is 2.3 nH.
+       0.2 nH and 0.1 ohm, and lsret on its own bond since R6.1.
      - The rollett_k, rollett_delta, mu and kick rows at every corner on the
-       extracted core: K at least 1.039, mu at least 1, kick ratio at most
-       4.0e-7 (``doc/runs/package_corners.txt``). With 0.4 nH and 0.2 ohm, K is
-       at least 1.034 (``doc/runs/package_0n4.txt``). The kick testbench reads
-       0.986 on a tank made to oscillate (``doc/runs/kick_check.txt``). The
-       margin of K at 20 GHz is set by the pads sharing the die's vss
-       (``doc/failures/package-ground.rst``).
+       extracted core with every die port on its bond, and the rows of R6.1
+       to R7.3 below. The margin of K toward 20 GHz and above is set by the
+       pads sharing the die's vss (``doc/failures/package-ground.rst``).
    * - R4.2
      - settle_us came from the supply ramp, where junction currents start the
        reference late, so a dead start-up read 9.53 us against 9.24 us intact.
@@ -238,10 +235,8 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        highest core current, over the kit's 1 and 2 mA/um.
      - medium
      - Straps, a wider mid bar or a merged-diffusion cascode in the redraw.
-     - Later: the redraw, at the highest core current of any corner or
-       crossing, which is now 9.20 mA at ff, 1.08 V, 105 C with the wider
-       output mirror (``doc/runs/oppoint_ff_1v08_105c.txt``, schematic). Open
-       (pending: core-redraw).
+     - Later: the redraw, at the highest core current of any corner,
+       crossing or mismatch sample (R6.4). Open (pending: core-redraw).
    * - R4.6
      - The replica Mb sees other surroundings than M1 in the drawn core.
      - medium
@@ -303,12 +298,13 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - With Ls on its own bond and Ccas on the die's vss, K is 0.58 at
        ss_cold.
      - high
-     - Ccas returns to lsret through a new lna_core port, in the cell and the
-       layout (LVS matches). The supply decap stays on the die's vss.
+     - Ccas returned to lsret, which held only while lsret sat on the board.
+       Superseded by R6.1: Ccas now returns to vdd. The supply decap stays on
+       the die's vss.
      - On a copy with Ccas on the die's vss, K is 0.735 at tt and 0.41 at
        ss_cold with 0.4 nH (``doc/runs/ccas_on_vss.txt``, schematic). With the
        decap on lsret, K is 0.950 at tt (``doc/runs/package_variants.txt``).
-       The rollett_k and mu rows hold at every corner as built.
+       Closed by R6.1.
    * - R5.2
      - The band bank costs more than budgeted and may buy nothing against a
        fixed Ld.
@@ -320,13 +316,118 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - high
      - The package and the Ccas return first, then Lg and Ls re-derived, then
        the band work from that budget.
-     - The s21_budget row on the package: 11.59 dB worst (ss_cold) with Lg
-       2.3 nH, Ls 0.5 nH and the 140 um output mirror
-       (``doc/runs/package_corners.txt``). The bank's cost is later work (pending:
-       band).
+     - The s21_budget row on the package with every bond: 11.42 dB worst
+       (ss_cold) with Lg 2.45 nH, Ls 0.4 nH, Ld 2.25 nH and the 150 um output
+       mirror (``doc/runs/corners_bonded.txt``). The bank's cost is later work
+       (pending: band).
    * - R5.4
      - Holding the start-up off in power-down draws current.
      - medium
      - An en-gated NMOS in series with XMS1's source, and the vcas stack opened
        at its top.
      - Later: the step that adds the enable. Open (pending: enable).
+   * - R6.1
+     - Every testbench tied lsret to node 0. With lsret on its own 0.2 nH
+       bond, K is 0.450 at tt and 0.279 at ss_cold near 9.3 GHz, mu 0.93
+       near 8 GHz, and S11 -9.96 dB at ff_hot.
+     - high
+     - lsret reaches the board through its own two downbonds in
+       ``models/package.sp`` (lret, rret) in every testbench and
+       whole-amplifier deck. Ccas returns to vdd through 25 ohm of rppd, M2
+       is 160 um, Mdiode 1.2 um, and Lg, Ls, Ld and Cs are re-derived on every
+       bond (``doc/failures/lsret-bond-stability.rst``).
+     - The failing baseline (``doc/runs/package_lsret_baseline.txt``). On the
+       new circuit, rollett_k 1.058, mu_gain 1.041 and s11 -13.88 dB worst at
+       every corner (``doc/runs/corners_bonded.txt``, extracted core). The
+       ``ccas_on_lsret`` fault fails rollett_k, mu_gain and kick. The NF costs
+       more than the re-derivation aimed at (pending: nf-bond-damping).
+   * - R6.2
+     - mu's least value sits at 0.1 GHz, where the blocking capacitors hold it
+       near 1 in any design.
+     - medium
+     - The sp testbench prints each least value with its frequency, and mu
+       from 3 to 20 GHz under its own name.
+     - The own row mu_gain (at least 1.02, see R7.1): 1.041 worst (ff_cold).
+   * - R6.3
+     - K's least value was the sweep's last point at 20.1 GHz, still falling.
+     - medium
+     - The sp testbench sweeps to 40 GHz.
+     - The own rows k_high and mu_high from 20 to 40 GHz (R7.3). K falls to
+       1.005 at 40.2 GHz, where \|S21\| and \|S12\| are both near 0.85
+       (ff_hot): the pads' shared ground couples the ports almost without
+       loss, a reciprocal path that brings K toward 1 from above. mu there
+       stays at 1.051 or more (``doc/runs/corners_bonded.txt``).
+   * - R6.4
+     - The highest core current was named at the wrong crossing.
+     - medium
+     - The current density budget takes the highest current found by a run.
+     - M1 carries 10.27 mA at ff_hot (``doc/runs/oppoint_ff_hot.txt``,
+       schematic), and the worst of 20 samples there draws 3.2 % more supply
+       current than nominal (``doc/runs/current_ff_hot_20.txt``), about
+       10.6 mA. Named in the pending core-redraw row.
+   * - R6.5
+     - ``make twotone`` and ``make datasheet`` stopped on the package.
+     - high
+     - IIP3 from a fit of the complex IM3 phasors to a A^3 + b A^5 over tones
+       20 dB above a measured numerical floor, at all five corners.
+     - ``make twotone`` on the extracted core with every bond fits all five
+       corners: 2.86, 0.03, 2.35, 0.63 and 4.01 dBm at tt, ss_hot, ss_cold,
+       ff_hot and ff_cold, residuals at most 0.055 (``doc/runs/twotone.txt``).
+       ``make datasheet`` finishes and writes the datasheet from the
+       sign-off record and that run. The model still reads 2.9 to 7.5 dB high
+       (pending: model-iip3-two-tone).
+   * - R6.6
+     - The kick testbench read about 1e-7 on stable and unstable variants
+       alike, with both ports in 50 ohm.
+     - medium
+     - The kick runs again with the ports in lossless inductors that make the
+       unstable variant's reflections largest (R7.4).
+     - The kick row and the ``ccas_on_lsret_kick`` fault: intact at most
+       8.9e-4 at every corner on both bond values, the fault 1.07 to 30.2
+       (``doc/runs/kick_fault.txt``).
+   * - R7.1
+     - A mu row from 1 GHz at 1.02 fails any design, because the blocking
+       capacitors hold mu near 1 up to about 2.4 GHz.
+     - high
+     - The own mu row at 1.02 runs from 3 to 20 GHz.
+     - mu_gain at every corner: 1.041 to 1.061.
+   * - R7.2
+     - Band 0 may be left no room for the second band, and the 11 dB row had
+       an escape to the pending list.
+     - high
+     - The 11 dB row stays gating. The input is re-derived toward the second
+       band, with S11 recorded up to 5.825 GHz. More current is allowed up to
+       9.0 mW nominal where it is needed.
+     - s21_budget 11.42 dB worst (ss_cold), S11 up to 5.825 GHz at most
+       -12.15 dB at every corner (``doc/runs/corners_bonded.txt``). XMP3 at
+       150 um gives 8.57 mW at tt and 8.96 mW in the worst of 20 samples. 160
+       um bought 0.03 dB of S21, so the current stayed there.
+   * - R7.3
+     - Stability with a downbond lifted and above 20 GHz was only recorded.
+     - high
+     - Own rows k_lifted and mu_lifted (0.4 nH and 0.2 ohm on the die's vss
+       and lsret, through ``at``), k_high and mu_high from 20 to 40 GHz, at
+       every corner.
+     - k_lifted 1.030 (ff_hot) and mu_lifted 1.025 (ff_cold) worst, k_high
+       1.005 and mu_high 1.051 (``doc/runs/corners_bonded.txt``). Rdamp stays
+       at 25 ohm, because 20 ohm lets K with one downbond lifted fall to 0.92
+       (``doc/runs/rdamp_scan.txt``).
+   * - R7.4
+     - The kick's reactive terminations could be chosen to catch nothing.
+     - medium
+     - The terminations are computed once by ``python3 -m hemla.kick`` from
+       the ``ccas_on_lsret`` fault's S-parameters at its least K (0.173 at
+       9.26 GHz, ss_cold, one downbond lifted) and fixed in the deck: 5.25 nH
+       at rfin and 1.96 nH at rfout.
+     - ``doc/runs/kick_terminations.txt`` and ``doc/runs/kick_fault.txt``: the
+       intact design and the fault on the same terminations, on both bond
+       values at every corner.
+   * - R7.5
+     - The two-tone fit had no window where IM3's slope is 3.
+     - high
+     - The phasor fit of R6.5, with its floor and CPU time stated.
+     - The floor is each point run again at reltol=1e-5, and a product counts
+       where it stands 20 dB above the change (40 of the run's 88 CPU
+       minutes). Tests feed the fit a known cubic plus quintic, with a
+       factor of 2 and a wrong sign of the quintic term caught
+       (``tests/test_twotone.py``).
