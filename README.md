@@ -100,8 +100,8 @@ Both install the Python packages of `requirements.txt` with pip first (`make req
 | `make corners` | The same at ss_hot, ss_cold, ff_hot and ff_cold. The sp testbench gives Rollett K, \|Delta\| and mu from 0.1 to 20 GHz, mu from 3 to 20 GHz, and K and mu from 20 to 40 GHz, each with its frequency, and runs again with one downbond lifted on each return for the rows that ask for it (about 1 minute). |
 | `make sweep-temp` | NF, S21 and S11 in 5 C steps from -40 to 105 C at tt, through `signoff sim --at temp=...`. |
 | `make model` | Runs the model bench at tt through `signoff sim`, then reruns its blocks on that netlist and prints the full report: the device block's noise parameters, each block's share of the noise factor, Zin from the equation beside the block cascade and the simulation, IIP3 across the band, and the error budget of NF and S21 at 1.08 and 1.32 V and -40 and 105 C. It writes `build/model/model.json`. |
-| `make datasheet` | Runs every testbench and the model at every corner through `signoff sim`, then writes `doc/datasheet.rst`, its plots in `doc/plots/` and a Touchstone file with noise parameters for each corner in `build/touchstone/`. |
-| `make twotone` | A two-tone transient on the whole amplifier at the five corners, at five powers from -30 to -18 dBm a tone, each run again at reltol=1e-5 to measure its numerical floor. IIP3 comes from the cubic term of a fit of the IM3 phasors to a A^3 + b A^5 over the points 20 dB above their floor, with the model's IIP3 beside it. A corner without such a fit is printed as unmet, and the target then fails (about 25 minutes with `JOBS=4`). |
+| `make datasheet` | Runs every testbench and the model at every corner through `signoff sim`, then writes `doc/datasheet.rst`, its plots in `doc/plots/` and a Touchstone file with noise parameters for each corner in `build/touchstone/` (2 minutes with `JOBS=7` on a fresh clone on 2026-12-25, layout included). |
+| `make twotone` | A two-tone transient on the whole amplifier at the five corners, at five powers from -30 to -18 dBm a tone, each run again at reltol=1e-5 to measure its numerical floor. IIP3 comes from the cubic term of a fit of the IM3 phasors to a A^3 + b A^5 over the points 20 dB above their floor, with the model's IIP3 beside it. A corner without such a fit is printed as unmet, and the target then fails (22 minutes with `JOBS=7` on a fresh clone on 2026-12-25, about 40 with `JOBS=4`). |
 | `make layout` | Draws the core into `build/gds/lna_core.gds` with the kit's PCells and writes its picture to `doc/lna_core.png`. |
 | `make rules` | Measures LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2 on the drawn core (`layout/rules.py`). |
 | `make requirements` | Installs the Python packages of `requirements.txt`; every target that runs Python depends on it. |
