@@ -245,6 +245,15 @@ def _number(text, path, number):
     return value
 
 
+def _view(path, rest, extracted):
+    """extracted or schematic, as the rest of a record's first line says in its own words for the extracted core."""
+    if extracted in rest:
+        return "extracted"
+    if "schematic" in rest:
+        return "schematic"
+    raise MeasurementError(f"{path}, line 1: says neither '{extracted}' nor 'schematic'")
+
+
 def _generated(path, line):
     found = GENERATED.match(line)
     if not found:
@@ -321,12 +330,7 @@ def read_two_tone(path):
     if not lines:
         raise MeasurementError(f"{path} is empty")
     generated = _generated(path, lines[0])
-    if "extracted core" in generated["rest"]:
-        view = "extracted"
-    elif "schematic" in generated["rest"]:
-        view = "schematic"
-    else:
-        raise MeasurementError(f"{path}, line 1: says neither 'extracted core' nor 'schematic'")
+    view = _view(path, generated["rest"], "extracted core")
     start = next((number for number, line in enumerate(lines) if TWO_TONE_HEADING.match(line)), None)
     if start is None:
         raise MeasurementError(f"{path} has no table of two-tone and model IIP3")
@@ -400,12 +404,7 @@ def read_record(path, rows):
     commit = re.search(r"\bat commit (\w+)", generated["rest"])
     if not commit:
         raise MeasurementError(f"{path}, line 1: names no commit")
-    if "lna_core extracted" in generated["rest"]:
-        view = "extracted"
-    elif "schematic" in generated["rest"]:
-        view = "schematic"
-    else:
-        raise MeasurementError(f"{path}, line 1: says neither 'lna_core extracted' nor 'schematic'")
+    view = _view(path, generated["rest"], "lna_core extracted")
     if RECORD_HEADER not in lines:
         raise MeasurementError(f"{path} holds no row table")
     start = lines.index(RECORD_HEADER) + 2
