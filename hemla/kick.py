@@ -11,11 +11,11 @@ import numpy as np
 
 from hemla import sparams
 from hemla.ngspice import MeasurementError, read_wrdata
+from hemla.post import S_NAMES
+# K is searched over the same window as the sp bench's k_min, the specification's 0.1 to 20 GHz
+from hemla.post import WIDE as WINDOW
 
 Z0 = 50.0
-S_NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
-# K is searched over the specification's stability window, as the sp bench's k_min is
-WINDOW = (0.1e9, 20e9)
 # A lossless termination lies on the unit circle to within the rounding of the Moebius inverse
 ON_CIRCLE = 1e-9
 
