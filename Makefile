@@ -43,11 +43,17 @@ sweep-temp: requirements layout
 requirements:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 
+# Every drawn block has its script in layout/, named after its cell
+BLOCKS := $(basename $(notdir $(filter-out layout/rules.py layout/__init__.py,$(wildcard layout/*.py))))
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+	@for block in $(BLOCKS); do \
+		echo "make layout: $$block"; \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$block.py || exit 1; \
+	done
 
 rules: requirements layout
-	$(PYTHON) -m layout.rules build/gds/lna_core.gds
+	@for block in $(BLOCKS); do $(PYTHON) -m layout.rules build/gds/$$block.gds || exit 1; done
 
 test: requirements
 	$(PYTHON) -m pytest -q tests
