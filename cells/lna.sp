@@ -7,7 +7,7 @@
 .include ../models/coil.sp
 
 * Coil values from the coil search on the package (Lg, Ls) and the output match (Ld)
-.param lgate=2.45n lsource=0.4n ldrain=2.25n
+.param lgate=2.4n lsource=0.375n ldrain=2.15n
 
 .subckt lna rfin rfout vdd vss lsret
 
