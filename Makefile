@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: requirements sizing typ corners sweep-temp model datasheet twotone layout rules check test signoff clean
+.PHONY: requirements sizing typ corners sweep-temp model datasheet twotone layout rules density resistance check test signoff clean
 
 sizing: requirements layout
 	@echo "make sizing: width and current sweep of M1 and M2, Cex sweep, the whole amplifier's noise fit and coils, about 2 minutes with JOBS=2"
@@ -54,6 +54,35 @@ layout:
 
 rules: requirements layout
 	@for block in $(BLOCKS); do $(PYTHON) -m layout.rules build/gds/$$block.gds || exit 1; done
+
+# The kit's density deck on every drawn block. Its minimum densities need the chip's fill, so only the maxima
+# speak for a block; the run itself fails on those minima, and the target prints what it measured.
+DENSITY := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+density: layout
+	@echo "make density: the kit's density deck on every drawn block, a few seconds each"
+	@mkdir -p build/density
+	@for block in $(BLOCKS); do \
+		echo "make density: $$block"; \
+		$(PYTHON) $(DENSITY) --path=build/gds/$$block.gds --topcell=$$block --run_dir=build/density/$$block \
+			--density_only --density_thr=1 > build/density/$$block.log 2>&1; \
+		grep -E "Density %" build/density/$$block.log | sed 's/.*: //' | grep . || exit 1; \
+	done
+
+# What the core's wiring resistance costs: sp and noise at tt and ss_hot with the core extracted with capacitance
+# only and with resistance, then the resistance run again with each net's wiring shorted in turn
+resistance: requirements layout
+	@echo "make resistance: sp and noise twice at two corners, then 32 reruns, about 3 minutes with JOBS=4"
+	@mkdir -p build/resistance
+	awk '/^name = /{core = ($$0 == "name = \"lna_core\"")} core && /^parasitics = "c"$$/{$$0 = "parasitics = \"rc\""} {print}' \
+		signoff/hemla.toml > build/resistance/hemla_rc.toml
+	signoff sim signoff/hemla.toml sp noise --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/resistance/c
+	signoff sim build/resistance/hemla_rc.toml sp noise --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/resistance/rc
+	@for corner in tt ss_hot; do for bench in sp noise; do \
+		echo "make resistance: $$bench at $$corner, each net's wiring shorted in turn"; \
+		$(PYTHON) -m hemla.wiring $$bench build/resistance/rc/spec/$$bench/$$corner --out build/resistance/wiring/$$bench-$$corner \
+			--nets "gate source xpair_mid drain vss vdd vcas,bypass" || exit 1; \
+	done; done
 
 test: requirements
 	$(PYTHON) -m pytest -q tests

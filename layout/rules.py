@@ -67,6 +67,10 @@ SPACE_RULES = {rule.name: rule for rule in [
     SpaceRule("TM2.bR", "TopMetal2", TOPMETAL2, 5.0, 50.0, 5.0),
 ]}
 
+# M5.k, SG13G2 Layout Rules section 5.17 (Metal(n)): Metal5 over the cell's bounding box, as the kit's density
+# deck takes it; a MIM array's bottom plates can pass it
+METAL5_MAX = 0.60
+
 # Layers without which the rules cannot be measured at all
 REQUIRED = {"Activ": ACTIV, "Metal1": METAL1}
 
@@ -263,10 +267,25 @@ def wide_space(drawing, rule):
     return finding
 
 
+def metal5_density(drawing):
+    finding = Finding("M5.k", f"Metal5 density at most {METAL5_MAX:.0%} of the bounding box")
+    area = drawing.top.bbox().area()
+    if not area:
+        raise RuleError(f"{drawing.path} has an empty top cell")
+    density = drawing.region(METAL5).area() / area
+    if density > METAL5_MAX:
+        finding.count = 1
+        finding.worst = f"{density:.2%}"
+    else:
+        finding.note = f"{density:.2%}"
+    return finding
+
+
 def measure(drawing):
     yield latchup(drawing)
     for rule in SPACE_RULES.values():
         yield wide_space(drawing, rule)
+    yield metal5_density(drawing)
 
 
 def main(argv=None):
@@ -297,7 +316,7 @@ def main(argv=None):
     if broken:
         print(f"Rules broken: {', '.join(broken)}")
         return 1
-    print("Rules hold: LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2")
+    print("Rules hold: LU.b, the wide-line spacing of Metal1 to Metal5 and TopMetal2, and Metal5's density")
     return 0
 
 

@@ -252,9 +252,10 @@ def test_command_passes_a_clean_layout(tmp_path):
     code, stdout, stderr = run_rules(write_gds(tmp_path / "clean.gds", core_shapes(0.25)))
     assert (code, stderr) == (0, ""), stdout
     lines = stdout.splitlines()
-    assert len(lines) == 3 + len(rules.SPACE_RULES)
+    assert len(lines) == 4 + len(rules.SPACE_RULES)
     assert lines[1].startswith("LU.b ") and lines[1].endswith(": 0 violations in 1 N+ area with 1 tie")
     assert lines[2].startswith("M1.e ") and lines[2].endswith(": 0 violations beside 2 wide shapes")
+    assert lines[-2].startswith("M5.k ") and lines[-2].endswith(": 0.00%")
     assert lines[-1].startswith("Rules hold")
 
 
@@ -299,3 +300,20 @@ def test_gds_without_what_the_rules_need_fails(tmp_path, tops, shapes, message):
     code, stdout, stderr = run_rules(write_gds(tmp_path / "partial.gds", shapes, tops))
     assert (code, stdout) == (2, "")
     assert message in stderr
+
+
+# Metal5 height over a 10 by 10 um cell, and whether M5.k holds
+@pytest.mark.parametrize("height, holds", [(5.9, True), (6.1, False), (3.0, True)])
+def test_metal5_density_against_the_bounding_box(tmp_path, height, holds):
+    shapes = [([rules.ACTIV], (0.0, 0.0, 10.0, 10.0)), ([rules.METAL5], (0.0, 0.0, 10.0, height))]
+    finding = rules.metal5_density(rules.Drawing(write_gds(tmp_path / "density.gds", shapes)))
+    assert (finding.count == 0) == holds
+    assert (finding.note if holds else finding.worst) == f"{height * 10:.2f}%"
+
+
+def test_metal5_pieces_are_merged_before_their_area_is_taken(tmp_path):
+    # Two overlapping boxes cover 50 um2, not the 80 um2 of their sum
+    shapes = [([rules.ACTIV], (0.0, 0.0, 10.0, 10.0)), ([rules.METAL5], (0.0, 0.0, 10.0, 4.0)),
+              ([rules.METAL5], (0.0, 1.0, 10.0, 5.0))]
+    finding = rules.metal5_density(rules.Drawing(write_gds(tmp_path / "density.gds", shapes)))
+    assert finding.note == "50.00%"
