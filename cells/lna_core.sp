@@ -12,7 +12,7 @@ XCin lg_in rfin cap_cmim w=36.5u l=36.5u $ 2 pF, 15 ohm at 5.25 GHz, absorbed by
 * Cascode gate bias
 * vcas follows Vgs, so the replica's top diode stays clear of its cascode at every corner.
 XRcas vdd vcas vss rppd w=0.5u l=20u b=0 $ about 10 kohm, 13 to 29 uA into the stack over the recorded corners
-XMdiode vcas vcas low vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ near M2's current density at 160 um, so it tracks Vgs2
+XMdiode vcas vcas low vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ above M2's current density, so vcas clears M1's drain at ff, 1.08 V, 105 C on the redrawn core while Mbc keeps every row at the cold crossing
 XMweak low low vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ weak inversion, sets M1's drain near 0.35 V
 XRdamp vcas bypass vss rppd w=8u l=0.5u b=0 $ about 25 ohm with its contacts: damps M2's gate against the drawn pair's Colpitts mode; rppd holds it over temperature where rsil does not
 * Ccas returns to vdd, where Ld returns the drain current. On lsret's bond or the die's vss, the bond's inductance sits
