@@ -16,11 +16,4 @@ XMP3 ibias pbias vdd vdd sg13_lv_pmos w=150u l=1u ng=30 $ 7.5 times XMP2, 0.375 
 XMS1 pbias kick vss vss sg13_lv_nmos w=0.5u l=2u $ weak, so ibias does not overshoot when the loop takes over
 XMS2 kick nbias vss vss sg13_lv_nmos w=1u l=0.5u $ holds kick low once nbias passes threshold, far stronger than XMS3
 XMS3 kick nbias vdd vdd sg13_lv_pmos w=0.5u l=10u $ weak pull-up, under 1.5 uA at every corner once the reference runs
-
-* Wiring estimates
-XCw1 nbias vss cparasitic c=5f
-XCw2 pbias vss cparasitic c=5f
-XCw3 nsrc vss cparasitic c=5f
-XCw4 kick vss cparasitic c=5f
-XCw5 ibias vss cparasitic c=5f
 .ends cgm_ref
