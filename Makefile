@@ -72,7 +72,7 @@ density: layout
 # What the core's wiring resistance costs: sp and noise at tt and ss_hot with the core extracted with capacitance
 # only and with resistance, then the resistance run again with each net's wiring shorted in turn
 resistance: requirements layout
-	@echo "make resistance: sp and noise twice at two corners, then 32 reruns, about 3 minutes with JOBS=4"
+	@echo "make resistance: sp and noise on both views at tt and ss_hot, then 32 reruns of one deck each"
 	@mkdir -p build/resistance
 	awk '/^name = /{core = ($$0 == "name = \"lna_core\"")} core && /^parasitics = "c"$$/{$$0 = "parasitics = \"rc\""} {print}' \
 		signoff/hemla.toml > build/resistance/hemla_rc.toml

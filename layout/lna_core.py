@@ -35,9 +35,9 @@ DECAP_SIDE = 57.7
 UNDAMPED_UNITS = 2
 SNUB_UNITS = 6
 
-# Highest core current that the straps must carry (mA): M1's 10.50 mA at ff_hot on the schematic with the supply
-# current's worst of 20 mismatch samples there 3.2 % above nominal
-CORE_CURRENT = 10.9
+# Highest core current that the straps must carry (mA): M1's 10.58 mA at ff_hot on the schematic, with the supply
+# current's worst of 20 mismatch samples there 3.5 % above nominal
+CORE_CURRENT = 11.0
 
 # Kit geometry (um)
 PITCH = 0.51
@@ -256,7 +256,8 @@ def pair():
     cuts("Via3", x1, PORT_Y, x2, plate_top)
     label("Metal3", "drain", (x1 + x2) / 2, PORT_Y + 0.5)
     via1 = len(spread(*DRAIN_BAND, 0.19, 0.22, 0.05))
-    paths["drain"] = {"strips": len(drain), "via1": via1, "plate": (x2 - x1, plate_top - PORT_Y)}
+    paths["drain"] = {"strips": len(drain), "via1": via1, "plate": (x2 - x1, plate_top - PORT_Y),
+                      "via2": (len(spread(*DRAIN_BAND, 0.19, 0.22, 0.05)), len(spread(mid_bottom, MID_BAND[1], 0.19, 0.22, 0.05)))}
 
     # Mid bar over M1's upper half, rising over M2 above its drain plate
     joint = M2_X - 0.3
@@ -620,10 +621,12 @@ def report():
 
     # M2's strips on Metal1 alone, from the strip's far end to its band
     strip = CORE_CURRENT / (M2_FINGERS // 2)
-    for name, band in (("M2 drain", DRAIN_BAND), ("M2 source from mid", MID_BAND)):
+    for name, band, via2 in (("M2 drain", DRAIN_BAND, paths["drain"]["via2"][0]),
+                             ("M2 source from mid", MID_BAND, paths["drain"]["via2"][1])):
         beyond = (M2_FINGER - (band[1] - band[0]) - 0.05) / M2_FINGER
         check(f"{name} strip, Metal1", strip * beyond / PAD, LIMIT["Metal1"], "mA/um")
         check(f"{name}, Via1 cut", strip / paths["drain"]["via1"], LIMIT["Via"], "mA")
+        check(f"{name}, Via2 cut", strip / via2, LIMIT["Via"], "mA")
 
     # Plates and the mid bar, where the whole current crosses from M1 to M2
     width, length = paths["source"]["plate"]
@@ -642,15 +645,16 @@ def report():
                 + SHEET["Metal2"] * (FINGER / 2) / STRAP / 2)
     m2_strip = (CUT["Diffusion contact"] / short + CUT["Via1"] / paths["drain"]["via1"]
                 + SHEET["Metal1"] * (M2_FINGER / 2) / PAD / 2)
+    drain_via2, mid_via2 = (CUT["Via2"] / count for count in paths["drain"]["via2"])
     width, length = paths["source"]["exit"]
     plate = parallel(SHEET["Metal3"], SHEET["Metal4"]) * (length / width + (paths["source"]["plate"][0] / 4) / 4.0)
     source = (m1_strip + CUT["Via2"] / paths["source"]["via2"]) / paths["source"]["strips"] + plate
     width, length = paths["drain"]["plate"]
     plate = parallel(SHEET["Metal3"], SHEET["Metal4"]) * (length / 2) / width
-    drain = m2_strip / paths["drain"]["strips"] + plate
+    drain = (m2_strip + drain_via2) / paths["drain"]["strips"] + plate
     strips1, strips2 = paths["mid"]["strips"]
     bar_ohm = SHEET["Metal3"] / len(heights) * (run + PITCH * PAIR_FINGERS / 3) / min(heights.values())
-    mid = (m1_strip + CUT["Via2"] / paths["mid"]["via2"]) / strips1 + m2_strip / strips2 + bar_ohm
+    mid = (m1_strip + CUT["Via2"] / paths["mid"]["via2"]) / strips1 + (m2_strip + mid_via2) / strips2 + bar_ohm
     for name, value in (("source path, strips to port", source), ("drain path, strips to port", drain),
                         ("mid path, M1 drains to M2 sources", mid)):
         print(f"  {name:<46} {value:7.3f} ohm")
