@@ -7,10 +7,12 @@ A second reading of the plan added R2.1, a review of the first circuit added
 R3.1 to R3.5, a review of the signed-off amplifier added R4.1 to R4.12, and a
 review of the plan for the package, the drawn blocks and the modes added R5.1
 to R5.4, a review of the amplifier on its package added R6.1 to R6.6, and a
-review of the next steps' plan added R7.1 to R7.5. The table keeps each case that held, its severity, the fix, what
+review of the next steps' plan added R7.1 to R7.6. The table keeps each case that held, its severity, the fix, what
 covers it now, and its state. Figures are from the runs named in the last
-column, all on 2026-12-24. Rows that name the extracted core simulate the
-netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
+column, on 2026-12-24, or on 2026-12-25 where the row names the redrawn core.
+Rows that name the extracted core simulate the netlist extracted from
+``build/gds/lna_core.gds``, and the others the schematic. Since the redraw,
+cgm_ref and out_match are drawn and extracted too.
 
 .. list-table::
    :header-rows: 1
@@ -228,29 +230,51 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - high
      - The redraw of the core with a gate bus, straps and printed path
        resistances, and a recorded run with ``parasitics = "rc"``.
-     - Later: the step that redraws the core. The core is not redrawn here.
-       Open (pending: core-redraw).
+     - Redrawn core: M1's gate has a Metal2 bus on each gate bar with a Via1
+       at every finger, fed from the middle, 0.90 ohm from the port to the
+       fingers at the high-resistance corner, as ``make layout`` prints it.
+       ``make resistance`` (``doc/runs/resistance.txt``): wiring resistance
+       adds 0.141 dB of NF and takes 0.244 dB of S21 at tt, and 0.188 dB and
+       0.321 dB at ss_hot, against goals of 0.15 and 0.3 dB. At ss_hot the
+       NF goes to M2's gate (0.070 dB), M1's gate (0.052 dB) and the mid node
+       (0.039 dB), and the S21 to the mid node (0.155 dB). Closed; the NF
+       budget with wiring resistance is open (pending: nf-wiring).
    * - R4.5
      - The finger strips and the mid bar carry 1.06 and 2.07 mA/um at the
        highest core current, over the kit's 1 and 2 mA/um.
      - medium
      - Straps, a wider mid bar or a merged-diffusion cascode in the redraw.
-     - Later: the redraw, at the highest core current of any corner,
-       crossing or mismatch sample (R6.4). Open (pending: core-redraw).
+     - Redrawn core at 11.0 mA (R6.4): M1's strips are strapped on Metal2
+       over half their length each, M2 runs 80 fingers of 2 um on Metal1
+       alone, and the mid bar runs on Metal3 to Metal5. Metal1 at most
+       0.873 mA/um, Metal2 to Metal5 at most 1.610 mA/um, a via cut at most
+       0.275 mA, each printed by ``make layout``. Straps beside every strip
+       made the cascode oscillate (``doc/failures/core-strap-coupling.rst``).
+       The merged-diffusion cascode was drawn and loses 0.2 dB of S21
+       (``doc/runs/merged_cascode.txt``). Closed.
    * - R4.6
      - The replica Mb sees other surroundings than M1 in the drawn core.
      - medium
      - Mb between M1's fingers, or at its end with dummies on both sides, in
        the redraw.
-     - Later: the redraw and its mismatch run. Open (pending: core-redraw).
+     - Redrawn core: Mb is four fingers between two shorted dummies at M1's
+       0.51 um pitch at M1's end, so each of its fingers has a gate on either
+       side at the pitch that M1's inner fingers see, and an even count runs
+       half its current each way, as M1's does. Mbc is on its own island.
+       The kit's model cannot show the surroundings; the 300-sample mismatch
+       run on the drawn blocks is in ``doc/runs/mismatch_tt_300_drawn.txt``.
+       Closed.
    * - R4.7
      - The ptap ring is the core's only substrate tie, and Metal5 under the MIM
        array is over its density maximum.
      - medium
      - Ties around Cin, Rfeed and the decap, and Metal5 within M5.k, in the
        redraw.
-     - Later: ``make rules`` and a recorded density run on the redrawn core.
-       Open (pending: core-redraw).
+     - Redrawn core: a ptap ring around Cin, ptap strips on both sides of
+       Rfeed and in every gap of the decap array, tied to the decap's vss
+       line. Metal5 reads 57.85 % in the kit's density deck
+       (``make density``, ``doc/runs/density.txt``), and ``make rules``
+       measures LU.b and M5.k on every drawn block. Closed.
    * - R4.8
      - The model's NF agreement checks a partition of the netlist, not a model.
      - high
@@ -361,10 +385,12 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
      - The highest core current was named at the wrong crossing.
      - medium
      - The current density budget takes the highest current found by a run.
-     - M1 carries 10.27 mA at ff_hot (``doc/runs/oppoint_ff_hot.txt``,
-       schematic), and the worst of 20 samples there draws 3.2 % more supply
-       current than nominal (``doc/runs/current_ff_hot_20.txt``), about
-       10.6 mA. Named in the pending core-redraw row.
+     - On the redrawn core M1 carries 10.58 mA at ff_hot
+       (``doc/runs/oppoint_ff_hot.txt``, schematic), the highest of the
+       corners and crossings, and the worst of 20 samples there draws 3.5 %
+       more supply current than nominal on the drawn blocks
+       (``doc/runs/current_ff_hot_20.txt``). ``layout/lna_core.py`` sizes
+       its straps for 11.0 mA. Closed.
    * - R6.5
      - ``make twotone`` and ``make datasheet`` stopped on the package.
      - high
@@ -431,3 +457,13 @@ netlist extracted from ``build/gds/lna_core.gds``, and the others the schematic.
        minutes). Tests feed the fit a known cubic plus quintic, with a
        factor of 2 and a wrong sign of the quintic term caught
        (``tests/test_twotone.py``).
+   * - R7.6
+     - The reference's faults stop being caught once it is drawn, because they
+       patch only its schematic.
+     - medium
+     - Both faults patch ``layout/cgm_ref.py`` with the cell, with
+       ``build = "make layout"``.
+     - ``signoff run signoff/hemla.toml`` on the drawn reference:
+       startup_dead reads 0.003 mA at ss_cold, startup_dead_time 1000 us, and
+       core_current_tenth a model NF of 5.42 dB at ss_hot
+       (``doc/runs/signoff_hemla.txt``). Closed.

@@ -727,10 +727,11 @@ def render(context):
         "the drain tank to 50 ohm. The amplifier runs from 1.08 to 1.32 V at -40 to 105 C. It has no logic, "
         "so there is no logic testbench and no OpenROAD flow.")
     lines += paragraph(
-        "The core (lna_core) is drawn and extracted, while the reference (cgm_ref) and the output match "
-        "(out_match) are simulated from their schematics with wire-load estimates. Lg, Ls and Ld are lumped "
-        "coils with Q = 10 at 5.25 GHz outside the core.")
-    lines += [".. figure:: lna_core.png", "", "   The drawn core, as written by ``make layout``.", ""]
+        "Every block is drawn and extracted: the core (lna_core), the reference (cgm_ref) and the output match "
+        "(out_match). Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz outside the blocks.")
+    for name, caption in (("lna_core", "The drawn core"), ("cgm_ref", "The drawn reference"),
+                          ("out_match", "The drawn output match")):
+        lines += [f".. figure:: {name}.png", "", f"   {caption}, as written by ``make layout``.", ""]
 
     # Ports
     lines += section("Ports")
@@ -754,9 +755,8 @@ def render(context):
         f"Every figure in this table comes from ``{run['command']}``, run on {run['date']}. The typical column "
         f"is {TYPICAL}, and the minimum and maximum are taken over the five corners, with the corner in "
         "parentheses. A row that the specification sets at fewer corners is judged there alone, and its limit "
-        "names them. In the last column, extracted means that lna_core is the netlist extracted from its "
-        "layout while cgm_ref and out_match are simulated from their schematics, and model means the "
-        "analytical model.")
+        "names them. In the last column, extracted means that every block is the netlist extracted from its "
+        "layout, and model means the analytical model.")
     lines += list_table(["Row", "Description", "Minimum", "Typical", "Maximum", "Unit", "Limit", "Met", "Bench and view"],
                         electrical_rows(summaries, record), [8, 24, 9, 7, 9, 5, 12, 7, 19])
     for summary in summaries.values():
@@ -797,7 +797,7 @@ def render(context):
             "run above has no samples, so its figures for these rows are nominal. The samples below are quoted "
             f"from the recorded sign-off run ``{record['command']}`` of {record['date']} at commit "
             f"{record['commit']} (``doc/runs/{record['path'].name}``), with lna_core {record['view']} and "
-            "cgm_ref and out_match from their schematics.")
+            "cgm_ref and out_match as its first line states.")
         rows = []
         for summary in sampled:
             recorded = record["rows"][summary.name]
