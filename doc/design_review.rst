@@ -416,7 +416,8 @@ cgm_ref and out_match are drawn and extracted too.
        capacitors hold mu near 1 up to about 2.4 GHz.
      - high
      - The own mu row at 1.02 runs from 3 to 20 GHz.
-     - mu_gain at every corner: 1.041 to 1.061.
+     - mu_gain at every corner: 1.041 to 1.061 on the core as first drawn, 1.033
+       to 1.053 on the redrawn core (``doc/runs/signoff_hemla.txt``).
    * - R7.2
      - Band 0 may be left no room for the second band, and the 11 dB row had
        an escape to the pending list.
@@ -427,7 +428,11 @@ cgm_ref and out_match are drawn and extracted too.
      - s21_budget 11.42 dB worst (ss_cold), S11 up to 5.825 GHz at most
        -12.15 dB at every corner (``doc/runs/corners_bonded.txt``). XMP3 at
        150 um gives 8.57 mW at tt and 8.96 mW in the worst of 20 samples. 160
-       um bought 0.03 dB of S21, so the current stayed there.
+       um bought 0.03 dB of S21, so the current stayed there. On the redrawn
+       core s21_budget reads 11.33 dB (ss_hot) at 8.90 mW, 9.29 mW in the
+       worst sample, with Mb trimmed for the current that row needs, and S11
+       up to 5.825 GHz at most -11.24 dB (ff_cold), short of the -12 dB aim
+       (``doc/runs/signoff_hemla.txt``, ``doc/runs/coils_redraw.txt``).
    * - R7.3
      - Stability with a downbond lifted and above 20 GHz was only recorded.
      - high
@@ -437,7 +442,11 @@ cgm_ref and out_match are drawn and extracted too.
      - k_lifted 1.030 (ff_hot) and mu_lifted 1.025 (ff_cold) worst, k_high
        1.005 and mu_high 1.051 (``doc/runs/corners_bonded.txt``). Rdamp stays
        at 25 ohm, because 20 ohm lets K with one downbond lifted fall to 0.92
-       (``doc/runs/rdamp_scan.txt``).
+       (``doc/runs/rdamp_scan.txt``). On the redrawn core, with the coils
+       re-derived: k_lifted 1.028 (ff_hot), mu_lifted 1.018 (ff_cold), k_high
+       1.005 and mu_high 1.049 (``doc/runs/signoff_hemla.txt``). Rdamp stays,
+       since every pair tried without it reads K 0.36 to 0.74
+       (``doc/runs/merged_cascode.txt``).
    * - R7.4
      - The kick's reactive terminations could be chosen to catch nothing.
      - medium
@@ -464,6 +473,6 @@ cgm_ref and out_match are drawn and extracted too.
      - Both faults patch ``layout/cgm_ref.py`` with the cell, with
        ``build = "make layout"``.
      - ``signoff run signoff/hemla.toml`` on the drawn reference:
-       startup_dead reads 0.003 mA at ss_cold, startup_dead_time 1000 us, and
-       core_current_tenth a model NF of 5.42 dB at ss_hot
+       startup_dead reads 0.0025 mA at ss_cold, startup_dead_time 1000 us, and
+       core_current_tenth a model NF of 5.53 dB at ss_hot
        (``doc/runs/signoff_hemla.txt``). Closed.

@@ -385,7 +385,7 @@ def mirror(left):
     box("TopMetal1", CBIAS_AT[0] + CBIAS_SIDE - 4.5, -10.3, CBIAS_AT[0] + CBIAS_SIDE, -4.0)
     stack(CBIAS_AT[0] + CBIAS_SIDE - 4.0, -10.0, CBIAS_AT[0] + CBIAS_SIDE - 0.5, -8.0, "Metal2", "TopMetal1")
     box("Metal2", CBIAS_AT[0] + CBIAS_SIDE - 4.0, -9.8, ibias_line[1], -8.2)
-    return ring_left, ibias_line, feed_y
+    return ring_left, feed_y
 
 
 def vcas_stack(link2):
@@ -517,7 +517,7 @@ def capacitors():
     stack(DECAP_VSS_X[0], ARRAY[1] - 2.0, DECAP_VSS_X[1], ARRAY[1] - 0.8)
 
 
-def ties(left, right, ibias_line, feed_y):
+def ties(left, right, feed_y):
     print("placing the substrate ring and the ties around Cin and Rfeed")
     x1, x2 = left - RING, right + RING
     y1, y2 = RING_BOTTOM - RING, RING_TOP + RING
@@ -674,10 +674,10 @@ def picture(path, area, width):
 
 
 left, link2, middle = pair()
-left, ibias_line, feed_y = mirror(left)
+left, feed_y = mirror(left)
 right = vcas_stack(link2)
 capacitors()
-ties(left, right, ibias_line, feed_y)
+ties(left, right, feed_y)
 report()
 
 # Write the flat cell

@@ -165,10 +165,32 @@ on the schematic.
    * - ``sweep_temp_tt_extracted.txt``
      - ``make sweep-temp`` (tt)
      - NF, S21 and S11 in 5 C steps from -40 to 105 C on the extracted core
-   * - ``signoff_hemla.txt``, ``signoff_lna_core.txt``
-     - ``signoff run signoff/hemla.toml`` and ``signoff/lna_core.toml``
+   * - ``signoff_hemla.txt``, ``signoff_lna_core.txt``,
+       ``signoff_cgm_ref.txt``, ``signoff_out_match.txt``
+     - ``signoff run signoff/CONFIG.toml``
      - The sign-off runs behind the README's results, with each row's worst
-       corner and the faults
+       corner and the faults, and each drawn block's DRC, LVS and row
+   * - ``coils_redraw.txt``
+     - ``signoff sim ... sp noise --at ldrain=... --at lgate=... --at lsource=...``
+     - Lg, Ls and Ld re-derived on the redrawn core with every bond in place
+   * - ``resistance.txt``
+     - ``make resistance``
+     - NF and S21 with the core's wiring resistance extracted against the
+       sign-off's capacitance only, and each net's share of the difference
+   * - ``density.txt``
+     - ``make density``
+     - The kit's density deck on every drawn block
+   * - ``current_ff_hot_20.txt``, ``oppoint_ff_hot.txt``
+     - ``signoff sim ... startup --corner ff_hot --samples 20``,
+       ``python3 -m hemla.oppoint --corner ff_hot``
+     - The highest core current, which sizes the core's straps
+   * - ``merged_cascode.txt`` and its patch
+     - ``signoff sim ... sp noise`` on a copy with
+       ``doc/runs/merged_cascode.patch``
+     - The merged-diffusion cascode against the side-by-side pair on extraction
+   * - ``mismatch_tt_300_drawn.txt``
+     - ``signoff sim ... startup --corner tt --samples 300``
+     - The supply current's spread over 300 samples with every block drawn
    * - ``model_tt.txt``
      - ``make model`` (tt)
      - The model's full report on the extracted core: the device block's noise

@@ -14,7 +14,7 @@ rfin -|pad+ESD|- Cin - Lg -+- gate - M1 - M2 -+- drain - out_match -|pad+ESD|- r
 die's vss (pads, supply decap, substrate) -- four downbonds, 0.2 nH and 0.1 ohm -- board
 ```
 
-Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz (`models/coil.sp`), with Lg 2.45 nH, Ls 0.4 nH and Ld 2.25 nH. The source degeneration is the Ls coil plus lsret's bond, 0.6 nH in all. The pads with the kit's 2 kV ESD diodes (`models/pad.sp`), the 50 ohm ports and the package (`models/package.sp`) belong to the testbenches. The package holds the supply bond wire and the downbonds of the die's vss and of lsret, whose values (`lground`, `rground`, `lret`, `rret`) a run can set. lsret carries Ls alone. The cascode gate's bypass Ccas returns to vdd, where Ld returns the drain current, through about 25 ohm of rppd (Rdamp). On lsret's bond it made M2's gate inductive above 5.6 GHz and the amplifier potentially unstable (`doc/failures/lsret-bond-stability.rst`).
+Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz (`models/coil.sp`), with Lg 2.4 nH, Ls 0.375 nH and Ld 2.15 nH. The source degeneration is the Ls coil plus lsret's bond, 0.575 nH in all. The pads with the kit's 2 kV ESD diodes (`models/pad.sp`), the 50 ohm ports and the package (`models/package.sp`) belong to the testbenches. The package holds the supply bond wire and the downbonds of the die's vss and of lsret, whose values (`lground`, `rground`, `lret`, `rret`) a run can set. lsret carries Ls alone. The cascode gate's bypass Ccas returns to vdd, where Ld returns the drain current, through about 25 ohm of rppd (Rdamp). On lsret's bond it made M2's gate inductive above 5.6 GHz and the amplifier potentially unstable (`doc/failures/lsret-bond-stability.rst`).
 
 | Port of `lna` | Use |
 |---|---|
@@ -23,60 +23,74 @@ Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz (`models/coil.sp`), with 
 | vss | the die's ground and substrate, bonded down to the paddle |
 | lsret | return of Ls, bonded to the paddle on its own two downbonds |
 
-The core (`lna_core`: the cascode pair, the bias mirror, the vcas stack with Rdamp and Ccas, Cin and the supply decoupling) is drawn by `layout/lna_core.py` and extracted by signoff, and every testbench simulates the extracted netlist. The reference and the output match are simulated from their schematics, with wire-load estimates.
+Every block is drawn by its own script in `layout/` with the kit's PCells and extracted by signoff, and every testbench simulates the extracted netlists: the core (`lna_core`: the cascode pair, the bias mirror, the vcas stack with Rdamp and Ccas, Cin and the supply decoupling), the constant-gm reference (`cgm_ref`) and the output match (`out_match`).
 
-![The drawn core, 243 by 208 um](doc/lna_core.png)
+![The drawn core, 266 by 219 um](doc/lna_core.png)
 
-An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted core's within 0.077 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.077 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on the circuit of commit dbff556 (the circuit has not changed since), with every die port on its bond.
+An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted blocks' within 0.090 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.090 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on the circuit of commit dbff556 (the circuit has not changed since), with every die port on its bond.
 
-M1 and M2 lie side by side in the middle, with the replica mirror and its dummy at M1's end on the left and the vcas stack on the right. Cin is at the lower left, Cbias to the left of the pair, Rdamp above the vcas stack and Ccas to the right of the pair, with its bottom plate led up to the top plates of the supply decap, which are vdd. The supply decap (eight 5 pF units, six of them behind the rppd snubber) fills the top, and a Metal5 strap right of Rdamp takes the undamped units' bottom plates down to the substrate ring.
+In the core, M1 (60 fingers of 5 um) and M2 (80 fingers of 2 um) lie side by side in the middle of a substrate ring, with the replica Mb and its cascode Mbc at M1's left end and the vcas stack at M2's right end. M1's gate bars carry a Metal2 bus each, with a Via1 at every finger, and the gate port leaves from the middle of the lower bus, 0.90 ohm from the fingers at the high-resistance corner. M1's strips are strapped on Metal2 over half their length, its source plate lies under the lower half and leaves through a window right of the gate feed, and the mid bar runs on Metal3 to Metal5 over the upper half to M2. M2's strips stay on Metal1 alone, because a strap beside every drain strip couples the drain to the mid node and made the cascode oscillate (`doc/failures/core-strap-coupling.rst`). At the highest core current of any corner or sample, 11.0 mA at ff_hot (`doc/runs/current_ff_hot_20.txt`), no strip, bar or cut carries more than the kit allows, and `make layout` prints each path's resistance and current density. A merged-diffusion cascode was drawn as well and gave 0.2 dB less S21 (`doc/runs/merged_cascode.txt`). Cin is at the lower left inside its own ring of substrate ties, Rfeed runs down between two tie strips, Cbias sits left of the pair, Rdamp above the vcas stack and Ccas right of the pair, with its bottom plate led up to the top plates of the supply decap, which are vdd. The supply decap (eight 5 pF units, six of them behind the rppd snubber) fills the top, with tie strips in every gap, and a Metal5 strap takes the undamped units' bottom plates and the vss port down to the ring. Metal5 covers 57.85 % of the cell, under the kit's 60 % (`doc/runs/density.txt`).
+
+![The replica, M1 and the start of M2, with the gate buses and the source window](doc/lna_core_pair.png)
+
+Mb is four fingers of 3.8 um between two shorted dummy fingers at M1's 0.51 um pitch, so each of its fingers has a gate on either side, as M1's inner fingers have, and its even finger count runs half its current each way, as M1's does. Mbc has its own island. The kit's transistor model has no terms for these surroundings, so no simulation shows them.
+
+![The drawn reference, 99 by 23 um](doc/cgm_ref.png)
+
+In the reference, the K = 8 NMOS pair sits in two identical rows of XMN2 half, XMN1, XMN2 half between shorted dummies, so both devices share one centroid, with R1 on the left between two dummy strips. The PMOS mirror above is nineteen two-finger units in one diffusion, XMP1 and XMP2 placed symmetrically about the middle among XMP3's units, with a dummy at each end, inside an ntap ring. The start-up devices sit at the right.
+
+![The drawn output match, 21 by 31 um](doc/out_match.png)
+
+The output match is Cs on a MIM with its top plate fed from the drain line and its bottom plate on rfout, where its substrate capacitance sits beside the pad instead of in the Ld tank, on TopMetal1, inside a ring of substrate ties.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-25 (`doc/runs/signoff_hemla.txt`), with lna_core extracted from its layout and cgm_ref and out_match from their schematics. signoff labels such rows "met on the schematic", because two blocks of each bench have no layout yet. Every die port is on its own bond. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the five corners, or of the 20 mismatch samples where the row has samples.
+Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-25 (`doc/runs/signoff_hemla.txt`), with every block extracted from its layout and every die port on its own bond. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the five corners, or of the 20 mismatch samples where the row has samples.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-| S21 across the band | at least 9 dB | 12.16 dB | 11.42 dB | ss_cold |
-| NF at 5.25 GHz, 290 K source | at most 4.0 dB | 1.88 dB | 2.44 dB | ss_hot |
-| S11 across the band | at most -10 dB | -16.3 dB | -13.9 dB | ff_hot |
-| S21 change from -40 to 105 C | at most 2 dB | 0.04 dB | 0.22 dB | ff_hot |
-| Supply power (mismatch, 20 samples) | at most 10 mW | 8.57 mW nominal | 8.96 mW | tt sample 10 |
-| IIP3 across the band (model) | at least -12 dBm | 8.68 dBm | 2.96 dBm | ss_hot |
-| NF at typical (stretch) | at most 3.0 dB | 1.88 dB | | tt |
-| S22 across the band (stretch) | at most -10 dB | -16.5 dB | -10.9 dB | ss_cold |
-| Tone gain at typical | at least 9 dB | 12.19 dB | | tt |
-| Tone gain, every corner | at least 9 dB | 12.19 dB | 11.48 dB | ss_cold |
-| Rollett K, 0.1 to 20 GHz | at least 1 | 1.071 | 1.058 | ff_hot |
-| Rollett \|Delta\|, 0.1 to 20 GHz | at most 1 | 0.9971 | 0.9973 | ss_hot |
-| Supply current after start-up | at least 2.5 mA | 7.14 mA | 4.50 mA | ss_cold |
-| Start-up time from the zero-current state | at most 20 us | 0.27 us | 0.32 us | ss_cold |
-| Start-up current, mismatch | at least 2.5 mA | | 6.87 mA | tt sample 7 |
-| Model NF against transistors | at most 0.3 dB | 0.046 dB | 0.077 dB | ss_hot |
-| S21 against the plan's 11 dB budget (own row) | at least 11 dB | 12.16 dB | 11.42 dB | ss_cold |
-| Model NF at 5.25 GHz (own row) | at most 4.0 dB | 1.93 dB | 2.51 dB | ss_hot |
-| Edwards and Sinsky's mu, 0.1 to 20 GHz (own row) | at least 1 | 1.00003 | 1.00003 | ff_cold |
-| mu from 3 to 20 GHz (own row) | at least 1.02 | 1.048 | 1.041 | ff_cold |
-| K from 20 to 40 GHz (own row) | at least 1 | 1.006 | 1.005 | ff_hot |
-| mu from 20 to 40 GHz (own row) | at least 1 | 1.056 | 1.051 | ff_hot |
-| K, one downbond on each return (own row) | at least 1 | 1.036 | 1.030 | ff_hot |
-| mu from 3 to 20 GHz, one downbond on each return (own row) | at least 1 | 1.033 | 1.025 | ff_cold |
-| Drain kick, swing at 4 to 5 ns over the first ns (own row) | at most 0.05 | 6.7e-4 | 8.9e-4 | ss_hot |
+| S21 across the band | at least 9 dB | 12.06 dB | 11.33 dB | ss_hot |
+| NF at 5.25 GHz, 290 K source | at most 4.0 dB | 1.89 dB | 2.47 dB | ss_hot |
+| S11 across the band | at most -10 dB | -14.3 dB | -12.5 dB | ff_hot |
+| S21 change from -40 to 105 C | at most 2 dB | 0.10 dB | 0.23 dB | ff_hot |
+| Supply power (mismatch, 20 samples) | at most 10 mW | 8.90 mW nominal | 9.29 mW | tt sample 7 |
+| IIP3 across the band (model) | at least -12 dBm | 8.41 dBm | 2.42 dBm | ss_hot |
+| NF at typical (stretch) | at most 3.0 dB | 1.89 dB | | tt |
+| S22 across the band (stretch) | at most -10 dB | -18.1 dB | -11.7 dB | ss_cold |
+| Tone gain at typical | at least 9 dB | 12.09 dB | | tt |
+| Tone gain, every corner | at least 9 dB | 12.09 dB | 11.39 dB | ss_hot |
+| Rollett K, 0.1 to 20 GHz | at least 1 | 1.068 | 1.055 | ff_hot |
+| Rollett \|Delta\|, 0.1 to 20 GHz | at most 1 | 0.9972 | 0.9973 | ss_hot |
+| Supply current after start-up | at least 2.5 mA | 7.42 mA | 4.74 mA | ss_cold |
+| Start-up time from the zero-current state | at most 20 us | 0.27 us | 0.33 us | ss_cold |
+| Start-up current, mismatch | at least 2.5 mA | | 7.15 mA | tt sample 18 |
+| Model NF against transistors | at most 0.3 dB | 0.053 dB | 0.090 dB | ss_hot |
+| S21 against the plan's 11 dB budget (own row) | at least 11 dB | 12.06 dB | 11.33 dB | ss_hot |
+| Model NF at 5.25 GHz (own row) | at most 4.0 dB | 1.94 dB | 2.56 dB | ss_hot |
+| Edwards and Sinsky's mu, 0.1 to 20 GHz (own row) | at least 1 | 1.00003 | 1.00002 | ff_cold |
+| mu from 3 to 20 GHz (own row) | at least 1.02 | 1.040 | 1.033 | ff_cold |
+| K from 20 to 40 GHz (own row) | at least 1 | 1.005 | 1.005 | ff_cold |
+| mu from 20 to 40 GHz (own row) | at least 1 | 1.053 | 1.049 | ff_hot |
+| K, one downbond on each return (own row) | at least 1 | 1.033 | 1.028 | ff_hot |
+| mu from 3 to 20 GHz, one downbond on each return (own row) | at least 1 | 1.029 | 1.018 | ff_cold |
+| Drain kick, swing at 4 to 5 ns over the first ns (own row) | at most 0.05 | 1.1e-3 | 1.3e-3 | ss_hot |
 | Reference loop, return ratio from 1 kHz to 10 GHz (own row) | at most 0.6 | 0.433 | 0.443 | ss_hot |
 
-The circuit makes the stability margins, with every die port on its bond. The specification's rows run from 0.1 to 20 GHz, where mu's least value sits at 0.1 GHz: Cin and Cs block the ports there, mu is 1/\|S22\|, and below about 2.5 GHz the blocking capacitors hold it near 1 in any design. The own row from 3 to 20 GHz, where S21 is above 0 dB, holds mu at 1.02 and reads at least 1.041. K's least value from 0.1 to 20 GHz lies at the top of that sweep, and the sweep now runs on to 40 GHz, where K falls to 1.005 and mu stays at 1.051 or more. There \|S21\| and \|S12\| are both near 0.85, because the input and output pads share the die's vss and its downbonds couple them almost without loss, a reciprocal path that brings K toward 1 from above (`doc/failures/package-ground.rst`). With one downbond lifted on each return (0.4 nH and 0.2 ohm on the die's vss and on lsret), K is at least 1.030 and mu from 3 to 20 GHz at least 1.025 at every corner. Rdamp's 25 ohm is what holds that case: at 20 ohm K falls to 0.92 there (`doc/runs/rdamp_scan.txt`). The planted fault that returns Ccas to lsret again reads K 0.47 to 0.59 on every bond and 0.17 with one downbond lifted (`doc/runs/kick_terminations.txt`).
+Each block also has its own configuration, which signs off its layout (DRC in the kit's deck, LVS, extraction) with one row on that block: `signoff/lna_core.toml` the noise figure (2.47 dB worst, ss_hot), `signoff/cgm_ref.toml` the supply current after start-up (4.74 mA worst, ss_cold) and `signoff/out_match.toml` S21 (11.33 dB worst, ss_hot), each at every corner (`doc/runs/signoff_lna_core.txt`, `signoff_cgm_ref.txt`, `signoff_out_match.txt`).
 
-The kick testbench puts a 100 ps, 0.5 mA pulse into the drain and compares the drain's swing from 4 to 5 ns with that of the first ns. It runs once with both ports in 50 ohm, and once with them in lossless inductors, 5.25 nH at rfin and 1.96 nH at rfout: the source and load that give the Ccas-on-lsret fault its largest output and input reflection at its least K (0.173 at 9.26 GHz, ss_cold, one downbond lifted on each return, `doc/runs/kick_terminations.txt`). In 50 ohm the kick reads 6e-8 to 2e-6 on the intact design and on the fault alike, at every corner on both bond values, so that run shows only that the amplifier rings down between 50 ohm ports and cannot see a potential instability. Between the inductors the intact design reads 2.8e-4 to 8.9e-4, while the fault oscillates near 9.5 GHz and reads 1.07 to 30.2, so the kick row catches it (`doc/runs/kick_fault.txt`). The reactive run shows that this one pair of terminations does not make the amplifier oscillate. It cannot show that no other passive source and load will, which is what K and mu show. Only the die damps the inductors' resonances with the pads, so a stable amplifier would fail the row if any of its ringing decayed with a time constant above about 1.3 ns, against 0.74 ns in this design.
+Sign-off extracts capacitance only. `make resistance` extracts the core with its wiring resistance as well (`doc/runs/resistance.txt`): NF rises by 0.14 dB at tt and 0.19 dB at ss_hot, to 2.03 and 2.66 dB, and S21 falls by 0.24 and 0.32 dB. Rerunning that deck with one net's wiring shorted at a time puts most of the NF in the gates of M2 (0.07 dB at ss_hot) and M1 (0.05 dB) and most of the S21 in the mid node between them (0.16 dB), the 20 ohm Via1 and Via2 cuts of M2's short fingers. The first drawing of the core lost 0.67 dB of NF and 1.2 dB of S21 to its wiring. The NF with wiring stays above its 2.0 and 2.6 dB budget (pending: nf-wiring).
 
-Stability costs noise. Rdamp's thermal noise sits in M2's gate, and the noise figure at tt is 1.88 dB against 1.74 dB for the old circuit on the same package (`doc/runs/package_lsret_baseline_noise.txt`) and 1.68 dB signed off with lsret on the board. That is more than the 0.1 dB that the re-derivation aimed at (pending: nf-bond-damping). The input was re-derived toward the second band, which shares it, so S11 is recorded up to 5.825 GHz: at most -12.15 dB at every corner (`doc/runs/corners_bonded.txt`, figure s11_5g825_max_db). S22 is a stretch row. Ld at 2.25 nH buys the S21 margin and the S11 aim up to 5.825 GHz, and leaves S22 at -10.9 dB at ss_cold, against -12.7 dB with Ld at 2.15 nH (`doc/runs/coils_bonded.txt`).
+The circuit makes the stability margins, with every die port on its bond. The specification's rows run from 0.1 to 20 GHz, where mu's least value sits at 0.1 GHz: Cin and Cs block the ports there, mu is 1/\|S22\|, and below about 2.5 GHz the blocking capacitors hold it near 1 in any design. The own row from 3 to 20 GHz, where S21 is above 0 dB, holds mu at 1.02 and reads at least 1.033. K's least value from 0.1 to 20 GHz lies at the top of that sweep, and the sweep now runs on to 40 GHz, where K falls to 1.005 and mu stays at 1.049 or more. There \|S21\| and \|S12\| are both near 0.85, because the input and output pads share the die's vss and its downbonds couple them almost without loss, a reciprocal path that brings K toward 1 from above (`doc/failures/package-ground.rst`). With one downbond lifted on each return (0.4 nH and 0.2 ohm on the die's vss and on lsret), K is at least 1.028 and mu from 3 to 20 GHz at least 1.018 at every corner. Rdamp's 25 ohm is what holds that case: on the core as first drawn, K fell to 0.92 there at 20 ohm (`doc/runs/rdamp_scan.txt`), and on the redrawn core every pair tried without Rdamp reads K 0.36 to 0.74 (`doc/runs/merged_cascode.txt`). The planted fault that returns Ccas to lsret again reads K 0.44 to 0.56 on every bond (`doc/runs/signoff_hemla.txt`).
+
+The kick testbench puts a 100 ps, 0.5 mA pulse into the drain and compares the drain's swing from 4 to 5 ns with that of the first ns. It runs once with both ports in 50 ohm, and once with them in lossless inductors, 5.25 nH at rfin and 1.96 nH at rfout: the source and load that gave the Ccas-on-lsret fault its largest output and input reflection at its least K on the core as first drawn (0.173 at 9.26 GHz, ss_cold, one downbond lifted on each return, `doc/runs/kick_terminations.txt`). In 50 ohm the kick reads 6e-8 to 2e-6 on the intact design and on the fault alike, at every corner on both bond values, so that run shows only that the amplifier rings down between 50 ohm ports and cannot see a potential instability. Between the inductors the intact redrawn design reads 7.4e-4 to 1.3e-3, while the fault oscillates and the kick row catches it at every corner (`doc/runs/signoff_hemla.txt`; the first drawing's runs on both bond values are in `doc/runs/kick_fault.txt`). The reactive run shows that this one pair of terminations does not make the amplifier oscillate. It cannot show that no other passive source and load will, which is what K and mu show. Only the die damps the inductors' resonances with the pads, so a stable amplifier would fail the row if any of its ringing decayed with a time constant above about 1.3 ns.
+
+Stability costs noise. Rdamp's thermal noise sits in M2's gate, and the noise figure at tt is 1.89 dB against 1.74 dB for the old circuit on the same package (`doc/runs/package_lsret_baseline_noise.txt`) and 1.68 dB signed off with lsret on the board. That is more than the 0.1 dB that the re-derivation aimed at (pending: nf-bond-damping). Lg, Ls and Ld were re-derived on the redrawn core with every bond in place (`doc/runs/coils_redraw.txt`): Ld at 2.15 nH holds S22 at -11.7 dB at ss_cold where 2.2 nH buys 0.03 dB of S21 for 1.1 dB of S22, and Ls at 0.375 nH leaves the 11 dB S21 row 0.33 dB of margin. The input shares its match with the second band, so S11 is recorded up to 5.825 GHz: at most -11.24 dB (ff_cold), short of the -12 dB aim, which Ls at 0.4 nH would reach for 0.1 dB of S21 (figure s11_5g825_max_db of the sp bench). Narrowing Mdiode to 0.8 um raised vcas for M1's drain, which took S21 at ff, 1.08 V and 105 C from 10.72 to 11.11 dB (pending: headroom-m1).
 
 The model rows come from the model bench, whose parameters are block simulations of the extracted core at each corner. Its IIP3 reads above a two-tone transient on the whole amplifier with the extracted core (`make twotone`, `doc/runs/twotone.txt`), which fits the phasors of the third-order products to a A^3 + b A^5 over the tones that stand 20 dB above the run's numerical floor, and takes IIP3 from the cubic term. It gives 2.86, 0.03, 2.35, 0.63 and 4.01 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold, against the model's 8.68, 2.96, 9.87, 4.51 and 11.42 dBm. The model holds the drain at AC ground and leaves out M1's nonlinear gate charge (`doc/failures/model-iip3-optimistic.rst`), so design with the two-tone figures. Both meet the row. The textbook input impedance Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs), with Cgs taken as M1's effective input capacitance inside the cascode (534 fF), read 73 + j36 ohm looking into Lg at tt, against 42 + j22 ohm simulated and 41 + j23 ohm from the model's block cascade, both on the blocks' ideal ground (`make model`, extracted core, `doc/runs/model_tt.txt`, on the circuit before lsret had its bond). The textbook line puts all of that capacitance between gate and source, takes gm at DC and leaves out the drain's loading. The design review traces the gap to those three, and the model's form that prints each of them is pending (model-fet-equations).
 
-The nominal supply power (8.57 mW) is from the startup testbench at tt, and the highest core current of any corner or sample is at ff_hot: 11.07 mA of supply current nominal, 11.42 mA in the worst of 20 samples (`doc/runs/current_ff_hot_20.txt`). |Delta| peaks at 0.1 GHz, where Cin and Cs block both ports and S11 and S22 approach 1. The start-up time is taken from a release of the reference from its zero-current state with the supply present, so a start-up that never conducts reads 1000 us (`doc/failures/startup-time-from-ramp.rst`).
+The nominal supply power (8.90 mW) is from the startup testbench at tt, above the 8.5 mW aim and within the 9.0 mW that the 11 dB S21 row on every bond may take, and the highest core current of any corner or sample is at ff_hot: 11.37 mA of supply current nominal, 11.77 mA in the worst of 20 samples (`doc/runs/current_ff_hot_20.txt`). |Delta| peaks at 0.1 GHz, where Cin and Cs block both ports and S11 and S22 approach 1. The start-up time is taken from a release of the reference from its zero-current state with the supply present, so a start-up that never conducts reads 1000 us (`doc/failures/startup-time-from-ramp.rst`).
 
-`signoff run signoff/lna_core.toml` (`doc/runs/signoff_lna_core.txt`) passes DRC with no errors, matches LVS with Ccas on vdd through Rdamp, extracts the core's wiring capacitance, and catches the layout fault. Its one row, NF on the extracted core, reads 2.44 dB worst (ss_hot) against 4.0 dB, but the analog configuration does not count it while cgm_ref and out_match, which its testbench simulates around the core, have no layout.
-
-Only SIGNOFF PASS is signed off. `signoff run signoff/hemla.toml` ends SIGNOFF PASS: every row holds at every corner and all seven faults are caught. `signoff run signoff/lna_core.toml` ends SIGNOFF OPEN on its noise row alone, which waits for the drawn layouts of cgm_ref and out_match. `signoff/pending` lists that row, the parts of the plan not built yet (the drawn reference and output match, the core's redraw, the model from the FET's equations, the datasheet for integration, the second band and the enable), and the design targets that are still short, each with its figure and reason: Ropt through Lg, M1's headroom at the hot corners and crossings, the noise that Rdamp costs, the core current's mismatch spread, the replica cascode at the cold crossing, the model's IIP3 against the two-tone run and its ground on the package.
+Only SIGNOFF PASS is signed off. `signoff run` ends SIGNOFF PASS on all four configurations: `signoff/hemla.toml`, where every row holds at every corner and all seven faults are caught, and `signoff/lna_core.toml`, `signoff/cgm_ref.toml` and `signoff/out_match.toml`, where each drawn block passes DRC, LVS and extraction and its own row holds. `signoff/pending` lists the parts of the plan not built yet (the model from the FET's equations, the datasheet for integration, the second band and the enable) and the design targets that are still short, each with its figure and reason: Ropt through Lg, M1's headroom at the hot corners and crossings, the noise that Rdamp costs, the noise that the core's wiring resistance adds, the core current's mismatch spread, the replica cascode at the cold crossing, and the model's IIP3 against the two-tone run and its ground on the package.
 
 ## Getting started
 
@@ -102,8 +116,10 @@ Both install the Python packages of `requirements.txt` with pip first (`make req
 | `make model` | Runs the model bench at tt through `signoff sim`, then reruns its blocks on that netlist and prints the full report: the device block's noise parameters, each block's share of the noise factor, Zin from the equation beside the block cascade and the simulation, IIP3 across the band, and the error budget of NF and S21 at 1.08 and 1.32 V and -40 and 105 C. It writes `build/model/model.json`. |
 | `make datasheet` | Runs every testbench and the model at every corner through `signoff sim`, then writes `doc/datasheet.rst`, its plots in `doc/plots/` and a Touchstone file with noise parameters for each corner in `build/touchstone/` (2 minutes with `JOBS=7` on a fresh clone on 2026-12-25, layout included). |
 | `make twotone` | A two-tone transient on the whole amplifier at the five corners, at five powers from -30 to -18 dBm a tone, each run again at reltol=1e-5 to measure its numerical floor. IIP3 comes from the cubic term of a fit of the IM3 phasors to a A^3 + b A^5 over the points 20 dB above their floor, with the model's IIP3 beside it. A corner without such a fit is printed as unmet, and the target then fails (22 minutes with `JOBS=7` on a fresh clone on 2026-12-25, about 40 with `JOBS=4`). |
-| `make layout` | Draws the core into `build/gds/lna_core.gds` with the kit's PCells and writes its picture to `doc/lna_core.png`. |
-| `make rules` | Measures LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2 on the drawn core (`layout/rules.py`). |
+| `make layout` | Draws every block with its script in `layout/` into `build/gds/` with the kit's PCells, prints each path's resistance and current density, and writes the pictures in `doc/`. |
+| `make rules` | Measures LU.b, the wide-line spacing of Metal1 to Metal5 and TopMetal2, and Metal5's density (M5.k) on every drawn block (`layout/rules.py`). |
+| `make density` | Runs the kit's density deck on every drawn block and prints each layer's density. The minima need the chip's fill, so the deck's run fails on them. |
+| `make resistance` | sp and noise at tt and ss_hot with the core extracted with capacitance only and with resistance, then the resistance run again with each net's wiring shorted in turn (`python3 -m hemla.wiring`). |
 | `make requirements` | Installs the Python packages of `requirements.txt`; every target that runs Python depends on it. |
 | `make test` | pytest on `tests/`. |
 | `make check` | `make test`, `make rules`, then `signoff run` on every configuration in `signoff/`. |
@@ -131,7 +147,7 @@ More scripts record design runs, and their outputs are in `doc/runs/`:
 | `models/` | The coil, pad and package models used by the testbenches |
 | `benches/` | ngspice testbenches: `sp`, `noise`, `drift`, `tone`, `startup`, `kick`, and `twotone` outside sign-off; the loop and the model are command benches in `hemla/` |
 | `hemla/` | Measurement code (reading ngspice output, S-parameters, Rollett K, NF, tone and two-tone DFT, IIP3, noise-parameter fit), the model (`model.py` with its block decks in `blocks.py` and the noisy two-port algebra in `twoport.py`), the datasheet and Touchstone writers, and the design scripts |
-| `layout/` | The core's layout script and the rule script |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The layout script of each block (`lna_core.py`, `cgm_ref.py`, `out_match.py`) and the rule script |
+| `signoff/` | The sign-off configurations (`hemla.toml`, and one for each drawn block), the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The datasheet and its plots, the design review table, the recorded runs, the notes on design failures and the picture of the drawn core |
+| `doc/` | The datasheet and its plots, the design review table, the recorded runs, the notes on design failures and the pictures of the drawn blocks |
