@@ -43,8 +43,8 @@ sweep-temp: requirements layout
 requirements:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 
-# Every drawn block has its script in layout/, named after its cell
-BLOCKS := $(basename $(notdir $(filter-out layout/rules.py layout/__init__.py,$(wildcard layout/*.py))))
+# Every drawn block has its script in layout/, named after its cell; kit.py holds their drawing helpers
+BLOCKS := $(basename $(notdir $(filter-out layout/rules.py layout/kit.py layout/__init__.py,$(wildcard layout/*.py))))
 
 layout:
 	@for block in $(BLOCKS); do \

@@ -1,11 +1,12 @@
 # Hemla constant-gm reference layout
 import os
 import shutil
-
-import klayout.db as db
-import klayout.lay as lay
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from layout.kit import Drawing, microns, picture, spread
+
 GDS = os.path.join(ROOT, "build", "gds", "cgm_ref.gds")
 PNG = os.path.join(ROOT, "build", "gds", "cgm_ref.png")
 README_PNG = os.path.join(ROOT, "doc", "cgm_ref.png")
@@ -27,7 +28,6 @@ PULL_UP = (0.5, 10.0)   # XMS3
 
 # Kit geometry (um)
 PAD = 0.21
-GRID = 0.005
 RING = 0.78
 NTAP = 1.0
 CUTS = {"Via1": (0.19, 0.22), "Via2": (0.19, 0.22)}
@@ -65,56 +65,8 @@ PULL_UP_GATE = 5.64
 NTAP_BOX = (1.5, 10.54, 74.5, 20.0)
 IBIAS_END = 77.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("cgm_ref")
-layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layers[layer]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def label(layer, text, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, snap(x), snap(y)))
-
-
-def place(name, x, y, rotation=0, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise RuntimeError(f"the kit's PCell {name} did not load; set KLAYOUT_PATH to the kit's klayout folder")
-    if cell.bbox().empty():
-        raise RuntimeError(f"the kit's PCell {name} drew nothing for {parameters}")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, snap(x), snap(y))))
-    return cell
-
-
-def microns(value):
-    return f"{round(value, 4):g}u"
-
-
-def spread(low, high, size, space, margin):
-    count = int((high - low - 2 * margin + space + 1e-6) // (size + space))
-    if count < 1:
-        raise ValueError(f"no room for a {size} um cut between {low:.3f} and {high:.3f}")
-    start = snap((low + high - count * size - (count - 1) * space) / 2)
-    return [start + k * (size + space) for k in range(count)]
-
-
-def cuts(layer, x1, y1, x2, y2, margin=0.05):
-    size, space = CUTS[layer]
-    count = 0
-    for x in spread(x1, x2, size, space, margin):
-        for y in spread(y1, y2, size, space, margin):
-            box(layer, x, y, x + size, y + size)
-            count += 1
-    return count
+drawing = Drawing("cgm_ref", LAYERS, CUTS)
+box, label, place, cuts = drawing.box, drawing.label, drawing.place, drawing.cuts
 
 
 def mos(kind, x, y, fingers, width, length):
@@ -409,15 +361,7 @@ def ties():
     print("placing the guard rings")
     # ptap ring around the NMOS and R1
     x1, y1, x2, y2 = PTAP
-    height = y2 - y1 - 2 * RING
-    place("ptap1", x1, y1, w=microns(x2 - x1), l=microns(RING))
-    place("ptap1", x1, y2 - RING, w=microns(x2 - x1), l=microns(RING))
-    place("ptap1", x1, y1 + RING, w=microns(RING), l=microns(height))
-    place("ptap1", x2 - RING, y1 + RING, w=microns(RING), l=microns(height))
-    box("Metal1", x1, y1, x2, y1 + RING)
-    box("Metal1", x1, y2 - RING, x2, y2)
-    box("Metal1", x1, y1, x1 + RING, y2)
-    box("Metal1", x2 - RING, y1, x2, y2)
+    drawing.ptap_ring(x1, y1, x2, y2, RING)
     label("Metal1", "vss", 30.0, y1 + RING / 2)
 
     # ntap ring around the PMOS, all in one NWell. The sides run at full height, because the ntap's contacts sit
@@ -478,20 +422,6 @@ def wiring(drawn):
         raise RuntimeError(f"the kit's current density is exceeded on: {', '.join(exceeded)}")
 
 
-def picture():
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(GDS, "sg13g2", True)
-    view.load_layer_props(db.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-    view.max_hier()
-    view.zoom_fit()
-    area = top.dbbox()
-    view.save_image(PNG, 800, round(800 * area.height() / area.width()))
-    os.makedirs(os.path.dirname(README_PNG), exist_ok=True)
-    shutil.copyfile(PNG, README_PNG)
-
-
 blocks, gate_bar = pair()
 reference_resistor()
 start_up(blocks, gate_bar)
@@ -502,9 +432,7 @@ ties()
 wiring(drawn)
 
 # Write the flat cell
-top.flatten(True)
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-print(f"wrote {os.path.relpath(GDS, ROOT)} ({top.dbbox().width():.1f} x {top.dbbox().height():.1f} um)")
-picture()
+drawing.write(GDS, ROOT)
+picture(GDS, PNG, 800)
+shutil.copyfile(PNG, README_PNG)
 print(f"wrote {os.path.relpath(PNG, ROOT)} and {os.path.relpath(README_PNG, ROOT)}")

@@ -1,12 +1,15 @@
 # Hemla LNA core layout
 import os
 import shutil
+import sys
 
 import klayout.db as db
-import klayout.lay as lay
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from layout.kit import Drawing, microns, picture, spread
+
 GDS = os.path.join(ROOT, "build", "gds", "lna_core.gds")
 PNG = os.path.join(ROOT, "build", "gds", "lna_core.png")
 README_PNG = os.path.join(ROOT, "doc", "lna_core.png")
@@ -44,7 +47,6 @@ PITCH = 0.51
 STRIP = 0.16
 PAD = 0.21
 STRAP = 0.28
-GRID = 0.005
 RING = 0.78
 TIE = 1.0
 CUTS = {"Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29), "Via4": (0.19, 0.29),
@@ -91,57 +93,10 @@ ARRAY_PITCH = 68.0
 LINK_M5 = 6.0
 DECAP_VSS_X = (ARRAY[0] + 2 * ARRAY_PITCH - 2.1, ARRAY[0] + 2 * ARRAY_PITCH + 0.2)
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("lna_core")
-layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("lna_core", LAYERS, CUTS)
+top = drawing.top
+box, label, place, cuts = drawing.box, drawing.label, drawing.place, drawing.cuts
 paths = {}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layers[layer]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def label(layer, text, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, snap(x), snap(y)))
-
-
-def place(name, x, y, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise RuntimeError(f"the kit's PCell {name} did not load; set KLAYOUT_PATH to the kit's klayout folder")
-    if cell.bbox().empty():
-        raise RuntimeError(f"the kit's PCell {name} drew nothing for {parameters}")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def microns(value):
-    return f"{value:g}u"
-
-
-def spread(low, high, size, space, margin):
-    count = int((high - low - 2 * margin + space + 1e-6) // (size + space))
-    if count < 1:
-        raise ValueError(f"no room for a {size} um cut between {low:.3f} and {high:.3f}")
-    start = snap((low + high - count * size - (count - 1) * space) / 2)
-    return [start + k * (size + space) for k in range(count)]
-
-
-def cuts(layer, x1, y1, x2, y2, margin=0.05):
-    size, space = CUTS[layer]
-    count = 0
-    for x in spread(x1, x2, size, space, margin):
-        for y in spread(y1, y2, size, space, margin):
-            box(layer, x, y, x + size, y + size)
-            count += 1
-    return count
 
 
 def stack(x1, y1, x2, y2, low="Metal1", high="Metal5"):
@@ -521,15 +476,7 @@ def ties(left, right, feed_y):
     print("placing the substrate ring and the ties around Cin and Rfeed")
     x1, x2 = left - RING, right + RING
     y1, y2 = RING_BOTTOM - RING, RING_TOP + RING
-    height = y2 - y1 - 2 * RING
-    place("ptap1", x1, y1, w=microns(round(x2 - x1, 3)), l=microns(RING))
-    place("ptap1", x1, y2 - RING, w=microns(round(x2 - x1, 3)), l=microns(RING))
-    place("ptap1", x1, y1 + RING, w=microns(RING), l=microns(round(height, 3)))
-    place("ptap1", x2 - RING, y1 + RING, w=microns(RING), l=microns(round(height, 3)))
-    box("Metal1", x1, y1, x2, y1 + RING)
-    box("Metal1", x1, y2 - RING, x2, y2)
-    box("Metal1", x1, y1, x1 + RING, y2)
-    box("Metal1", x2 - RING, y1, x2, y2)
+    drawing.ptap_ring(x1, y1, x2, y2, RING)
     ring_bottom = y1
 
     # Ring around Cin
@@ -662,17 +609,6 @@ def report():
         raise RuntimeError(f"over the limit: {', '.join(failures)}")
 
 
-def picture(path, area, width):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(GDS, "sg13g2", True)
-    view.load_layer_props(db.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-    view.max_hier()
-    view.zoom_box(area)
-    view.save_image(path, width, round(width * area.height() / area.width()))
-
-
 left, link2, middle = pair()
 left, feed_y = mirror(left)
 right = vcas_stack(link2)
@@ -681,12 +617,8 @@ ties(left, right, feed_y)
 report()
 
 # Write the flat cell
-top.flatten(True)
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-print(f"wrote {os.path.relpath(GDS, ROOT)} ({top.dbbox().width():.1f} x {top.dbbox().height():.1f} um)")
-picture(PNG, top.dbbox(), 800)
-picture(PAIR_PNG, db.DBox(left - 1.5, GATE_Y - 1.0, M2_X + 8.0, VCAS_Y[1] + 1.0), 1000)
-os.makedirs(os.path.dirname(README_PNG), exist_ok=True)
+drawing.write(GDS, ROOT)
+picture(GDS, PNG, 800)
+picture(GDS, PAIR_PNG, 1000, db.DBox(left - 1.5, GATE_Y - 1.0, M2_X + 8.0, VCAS_Y[1] + 1.0))
 shutil.copyfile(PNG, README_PNG)
 print(f"wrote {os.path.relpath(PNG, ROOT)}, {os.path.relpath(README_PNG, ROOT)} and {os.path.relpath(PAIR_PNG, ROOT)}")

@@ -2,11 +2,14 @@
 import os
 import re
 import shutil
+import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from layout.kit import Drawing, microns, picture
+
 GDS = os.path.join(ROOT, "build", "gds", "out_match.gds")
 PNG = os.path.join(ROOT, "build", "gds", "out_match.png")
 README_PNG = os.path.join(ROOT, "doc", "out_match.png")
@@ -20,7 +23,6 @@ REACH = 5.0
 LANDING = 4.0
 
 # Kit geometry (um)
-GRID = 0.005
 RING = 0.78
 RING_GAP = 2.0
 PLATE_MARGIN = 0.6
@@ -36,58 +38,14 @@ MAGIC = {"Metal5": "metal5", "TopMetal1": "metal6", "Via2": "via2", "Via3": "via
          "TopVia1": "via5"}
 VARIANTS = {"nominal": "(),(lvs)", "high": "(hrhc),(hrlc)"}
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("out_match")
-layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("out_match", LAYERS, CUTS)
+top, layers = drawing.top, drawing.layers
+box, label, place = drawing.box, drawing.label, drawing.place
 path = []
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layers[layer]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def label(layer, text, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, snap(x), snap(y)))
-
-
-def place(name, x, y, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise RuntimeError(f"the kit's PCell {name} did not load; set KLAYOUT_PATH to the kit's klayout folder")
-    if cell.bbox().empty():
-        raise RuntimeError(f"the kit's PCell {name} drew nothing for {parameters}")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def microns(value):
-    return f"{value:g}u"
-
-
-def spread(low, high, size, space, margin):
-    count = int((high - low - 2 * margin + space + 1e-6) // (size + space))
-    if count < 1:
-        raise ValueError(f"no room for a {size} um cut between {low:.3f} and {high:.3f}")
-    start = snap((low + high - count * size - (count - 1) * space) / 2)
-    return [start + k * (size + space) for k in range(count)]
-
-
 def cuts(layer, x1, y1, x2, y2):
-    size, space = CUTS[layer]
-    margin = 0.42 if layer == "TopVia1" else 0.05
-    columns = spread(x1, x2, size, space, margin)
-    rows = spread(y1, y2, size, space, margin)
-    for x in columns:
-        for y in rows:
-            box(layer, x, y, x + size, y + size)
-    return len(columns) * len(rows)
+    return drawing.cuts(layer, x1, y1, x2, y2, 0.42 if layer == "TopVia1" else 0.05)
 
 
 def stack(x1, y1, x2, y2, low, high, what):
@@ -143,16 +101,7 @@ def ties():
     print("placing the substrate ring")
     x1 = -PLATE_MARGIN - RING_GAP - RING
     x2 = CS_SIDE + PLATE_MARGIN + RING_GAP + RING
-    side = round(x2 - x1, 3)
-    inner = round(side - 2 * RING, 3)
-    place("ptap1", x1, x1, w=microns(side), l=microns(RING))
-    place("ptap1", x1, x2 - RING, w=microns(side), l=microns(RING))
-    place("ptap1", x1, x1 + RING, w=microns(RING), l=microns(inner))
-    place("ptap1", x2 - RING, x1 + RING, w=microns(RING), l=microns(inner))
-    box("Metal1", x1, x1, x2, x1 + RING)
-    box("Metal1", x1, x2 - RING, x2, x2)
-    box("Metal1", x1, x1, x1 + RING, x2)
-    box("Metal1", x2 - RING, x1, x2, x2)
+    drawing.ptap_ring(x1, x1, x2, x2, RING)
     label("Metal1", "vss", x1 + RING / 2, CS_SIDE / 2)
 
 
@@ -186,29 +135,13 @@ def resistance():
     print(f"  {'total':<32} {'':<10} {total['nominal'] * 1000:6.1f} {total['high'] * 1000:6.1f} mohm")
 
 
-def picture():
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(GDS, "sg13g2", True)
-    view.load_layer_props(db.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-    view.max_hier()
-    view.zoom_fit()
-    area = top.dbbox()
-    view.save_image(PNG, 600, round(600 * area.height() / area.width()))
-    os.makedirs(os.path.dirname(README_PNG), exist_ok=True)
-    shutil.copyfile(PNG, README_PNG)
-
-
 plate = capacitor()
 leads(plate)
 ties()
 resistance()
 
 # Write the flat cell
-top.flatten(True)
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-print(f"wrote {os.path.relpath(GDS, ROOT)} ({top.dbbox().width():.1f} x {top.dbbox().height():.1f} um)")
-picture()
+drawing.write(GDS, ROOT)
+picture(GDS, PNG, 600)
+shutil.copyfile(PNG, README_PNG)
 print(f"wrote {os.path.relpath(PNG, ROOT)} and {os.path.relpath(README_PNG, ROOT)}")
