@@ -33,7 +33,7 @@ In the core, M1 (60 fingers of 5 um) and M2 (80 fingers of 2 um) lie side by sid
 
 ![The replica, M1 and the start of M2, with the gate buses and the source window](doc/lna_core_pair.png)
 
-Mb is four fingers of 3.8 um between two shorted dummy fingers at M1's 0.51 um pitch, so each of its fingers has a gate on either side, as M1's inner fingers have, and its even finger count runs half its current each way, as M1's does. Mbc has its own island. The kit's transistor model has no terms for these surroundings, so no simulation shows them.
+Mb is four fingers of 3.8 um between two shorted dummy fingers at M1's 0.51 um pitch, so each of its fingers has a gate on either side, as M1's inner fingers have, and its even finger count runs half its current each way, as M1's does. Mbc has its own island. The kit's transistor model has no terms for these surroundings, so no simulation shows them. Over 300 mismatch samples at tt with every block drawn, the supply current's sigma is 2.5 % of its mean, against 3.7 % on the first drawing, and the worst sample draws 9.46 mW (`doc/runs/mismatch_tt_300_drawn.txt`).
 
 ![The drawn reference, 99 by 23 um](doc/cgm_ref.png)
 
@@ -90,7 +90,7 @@ The model rows come from the model bench, whose parameters are block simulations
 
 The nominal supply power (8.90 mW) is from the startup testbench at tt, above the 8.5 mW aim and within the 9.0 mW that the 11 dB S21 row on every bond may take, and the highest core current of any corner or sample is at ff_hot: 11.37 mA of supply current nominal, 11.77 mA in the worst of 20 samples (`doc/runs/current_ff_hot_20.txt`). |Delta| peaks at 0.1 GHz, where Cin and Cs block both ports and S11 and S22 approach 1. The start-up time is taken from a release of the reference from its zero-current state with the supply present, so a start-up that never conducts reads 1000 us (`doc/failures/startup-time-from-ramp.rst`).
 
-Only SIGNOFF PASS is signed off. `signoff run` ends SIGNOFF PASS on all four configurations: `signoff/hemla.toml`, where every row holds at every corner and all seven faults are caught, and `signoff/lna_core.toml`, `signoff/cgm_ref.toml` and `signoff/out_match.toml`, where each drawn block passes DRC, LVS and extraction and its own row holds. `signoff/pending` lists the parts of the plan not built yet (the model from the FET's equations, the datasheet for integration, the second band and the enable) and the design targets that are still short, each with its figure and reason: Ropt through Lg, M1's headroom at the hot corners and crossings, the noise that Rdamp costs, the noise that the core's wiring resistance adds, the core current's mismatch spread, the replica cascode at the cold crossing, and the model's IIP3 against the two-tone run and its ground on the package.
+Only SIGNOFF PASS is signed off. `signoff run` ends SIGNOFF PASS on all four configurations: `signoff/hemla.toml`, where every row holds at every corner and all seven faults are caught, and `signoff/lna_core.toml`, `signoff/cgm_ref.toml` and `signoff/out_match.toml`, where each drawn block passes DRC, LVS and extraction and its own row holds. `signoff/pending` lists the parts of the plan not built yet (the model from the FET's equations, the datasheet for integration, the second band and the enable) and the design targets that are still short, each with its figure and reason: Ropt through Lg, M1's headroom at the hot corners and crossings, the noise that Rdamp costs, the noise that the core's wiring resistance adds, the replica cascode at the cold crossing, and the model's IIP3 against the two-tone run and its ground on the package.
 
 ## Getting started
 
