@@ -27,8 +27,6 @@ Every block is drawn by its own script in `layout/` with the kit's PCells and ex
 
 ![The drawn core, 266 by 219 um](doc/lna_core.png)
 
-An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted blocks' within 0.090 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.090 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on the circuit of commit dbff556 (the circuit has not changed since), with every die port on its bond.
-
 In the core, M1 (60 fingers of 5 um) and M2 (80 fingers of 2 um) lie side by side in the middle of a substrate ring, with the replica Mb and its cascode Mbc at M1's left end and the vcas stack at M2's right end. M1's gate bars carry a Metal2 bus each, with a Via1 at every finger, and the gate port leaves from the middle of the lower bus, 0.90 ohm from the fingers at the high-resistance corner. M1's strips are strapped on Metal2 over half their length, its source plate lies under the lower half and leaves through a window right of the gate feed, and the mid bar runs on Metal3 to Metal5 over the upper half to M2. M2's strips stay on Metal1 alone, because a strap beside every drain strip couples the drain to the mid node and made the cascode oscillate (`doc/failures/core-strap-coupling.rst`). At the highest core current of any corner or sample, 11.0 mA at ff_hot (`doc/runs/current_ff_hot_20.txt`), no strip, bar or cut carries more than the kit allows, and `make layout` prints each path's resistance and current density. A merged-diffusion cascode was drawn as well and gave 0.2 dB less S21 (`doc/runs/merged_cascode.txt`). Cin is at the lower left inside its own ring of substrate ties, Rfeed runs down between two tie strips, Cbias sits left of the pair, Rdamp above the vcas stack and Ccas right of the pair, with its bottom plate led up to the top plates of the supply decap, which are vdd. The supply decap (eight 5 pF units, six of them behind the rppd snubber) fills the top, with tie strips in every gap, and a Metal5 strap takes the undamped units' bottom plates and the vss port down to the ring. Metal5 covers 57.85 % of the cell, under the kit's 60 % (`doc/runs/density.txt`).
 
 ![The replica, M1 and the start of M2, with the gate buses and the source window](doc/lna_core_pair.png)
@@ -41,7 +39,9 @@ In the reference, the K = 8 NMOS pair sits in two identical rows of XMN2 half, X
 
 ![The drawn output match, 21 by 31 um](doc/out_match.png)
 
-The output match is Cs on a MIM with its top plate fed from the drain line and its bottom plate on rfout, where its substrate capacitance sits beside the pad instead of in the Ld tank, on TopMetal1, inside a ring of substrate ties.
+The output match is Cs, a MIM whose top plate is fed from the drain line and whose bottom plate leads to rfout on TopMetal1, so its substrate capacitance sits beside the pad instead of in the Ld tank. A ring of substrate ties surrounds it.
+
+An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted blocks' within 0.090 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.090 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on the circuit of commit dbff556 (the circuit has not changed since), with every die port on its bond.
 
 ## Results
 
