@@ -445,8 +445,9 @@ cgm_ref and out_match are drawn and extracted too.
        (``doc/runs/rdamp_scan.txt``). On the redrawn core, with the coils
        re-derived: k_lifted 1.028 (ff_hot), mu_lifted 1.018 (ff_cold), k_high
        1.005 and mu_high 1.049 (``doc/runs/signoff_hemla.txt``). Rdamp stays,
-       since every pair tried without it reads K 0.36 to 0.74
-       (``doc/runs/merged_cascode.txt``).
+       since the redrawn core with Rdamp shorted reads K 0.37 to 0.53 near
+       10 GHz (``doc/runs/rdamp_redrawn.txt``), as every pair drawn in the
+       comparison did (``doc/runs/merged_cascode.txt``).
    * - R7.4
      - The kick's reactive terminations could be chosen to catch nothing.
      - medium

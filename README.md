@@ -80,7 +80,7 @@ Each block also has its own configuration, which signs off its layout (DRC in th
 
 Sign-off extracts capacitance only. `make resistance` extracts the core with its wiring resistance as well (`doc/runs/resistance.txt`): NF rises by 0.14 dB at tt and 0.19 dB at ss_hot, to 2.03 and 2.66 dB, and S21 falls by 0.24 and 0.32 dB. Rerunning that deck with one net's wiring shorted at a time puts most of the NF in the gates of M2 (0.07 dB at ss_hot) and M1 (0.05 dB) and most of the S21 in the mid node between them (0.16 dB), the 20 ohm Via1 and Via2 cuts of M2's short fingers. The first drawing of the core lost 0.67 dB of NF and 1.2 dB of S21 to its wiring. The NF with wiring stays above its 2.0 and 2.6 dB budget (pending: nf-wiring).
 
-The circuit makes the stability margins, with every die port on its bond. The specification's rows run from 0.1 to 20 GHz, where mu's least value sits at 0.1 GHz: Cin and Cs block the ports there, mu is 1/\|S22\|, and below about 2.5 GHz the blocking capacitors hold it near 1 in any design. The own row from 3 to 20 GHz, where S21 is above 0 dB, holds mu at 1.02 and reads at least 1.033. K's least value from 0.1 to 20 GHz lies at the top of that sweep, and the sweep now runs on to 40 GHz, where K falls to 1.005 and mu stays at 1.049 or more. There \|S21\| and \|S12\| are both near 0.85, because the input and output pads share the die's vss and its downbonds couple them almost without loss, a reciprocal path that brings K toward 1 from above (`doc/failures/package-ground.rst`). With one downbond lifted on each return (0.4 nH and 0.2 ohm on the die's vss and on lsret), K is at least 1.028 and mu from 3 to 20 GHz at least 1.018 at every corner. Rdamp's 25 ohm is what holds that case: on the core as first drawn, K fell to 0.92 there at 20 ohm (`doc/runs/rdamp_scan.txt`), and on the redrawn core every pair tried without Rdamp reads K 0.36 to 0.74 (`doc/runs/merged_cascode.txt`). The planted fault that returns Ccas to lsret again reads K 0.44 to 0.56 on every bond (`doc/runs/signoff_hemla.txt`).
+The circuit makes the stability margins, with every die port on its bond. The specification's rows run from 0.1 to 20 GHz, where mu's least value sits at 0.1 GHz: Cin and Cs block the ports there, mu is 1/\|S22\|, and below about 2.5 GHz the blocking capacitors hold it near 1 in any design. The own row from 3 to 20 GHz, where S21 is above 0 dB, holds mu at 1.02 and reads at least 1.033. K's least value from 0.1 to 20 GHz lies at the top of that sweep, and the sweep now runs on to 40 GHz, where K falls to 1.005 and mu stays at 1.049 or more. There \|S21\| and \|S12\| are both near 0.85, because the input and output pads share the die's vss and its downbonds couple them almost without loss, a reciprocal path that brings K toward 1 from above (`doc/failures/package-ground.rst`). With one downbond lifted on each return (0.4 nH and 0.2 ohm on the die's vss and on lsret), K is at least 1.028 and mu from 3 to 20 GHz at least 1.018 at every corner. Rdamp's 25 ohm is what holds that case: on the core as first drawn, K fell to 0.92 there at 20 ohm (`doc/runs/rdamp_scan.txt`), and the redrawn core with Rdamp shorted reads K 0.37 to 0.53 near 10 GHz (`doc/runs/rdamp_redrawn.txt`). The planted fault that returns Ccas to lsret again reads K 0.44 to 0.56 on every bond (`doc/runs/signoff_hemla.txt`).
 
 The kick testbench puts a 100 ps, 0.5 mA pulse into the drain and compares the drain's swing from 4 to 5 ns with that of the first ns. It runs once with both ports in 50 ohm, and once with them in lossless inductors, 5.25 nH at rfin and 1.96 nH at rfout: the source and load that gave the Ccas-on-lsret fault its largest output and input reflection at its least K on the core as first drawn (0.173 at 9.26 GHz, ss_cold, one downbond lifted on each return, `doc/runs/kick_terminations.txt`). In 50 ohm the kick reads 6e-8 to 2e-6 on the intact design and on the fault alike, at every corner on both bond values, so that run shows only that the amplifier rings down between 50 ohm ports and cannot see a potential instability. Between the inductors the intact redrawn design reads 7.4e-4 to 1.3e-3, while the fault oscillates and the kick row catches it at every corner (`doc/runs/signoff_hemla.txt`; the first drawing's runs on both bond values are in `doc/runs/kick_fault.txt`). The reactive run shows that this one pair of terminations does not make the amplifier oscillate. It cannot show that no other passive source and load will, which is what K and mu show. Only the die damps the inductors' resonances with the pads, so a stable amplifier would fail the row if any of its ringing decayed with a time constant above about 1.3 ns.
 
