@@ -188,6 +188,10 @@ on the schematic.
      - ``signoff sim ... sp noise`` on a copy with
        ``doc/runs/merged_cascode.patch``
      - The merged-diffusion cascode against the side-by-side pair on extraction
+   * - ``rdamp_redrawn.txt``
+     - The sign-off run's sp decks rerun with Rdamp shorted in the extracted
+       netlist
+     - Why Rdamp stays on the redrawn core
    * - ``mismatch_tt_300_drawn.txt``
      - ``signoff sim ... startup --corner tt --samples 300``
      - The supply current's spread over 300 samples with every block drawn
