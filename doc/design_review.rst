@@ -396,11 +396,11 @@ cgm_ref and out_match are drawn and extracted too.
      - high
      - IIP3 from a fit of the complex IM3 phasors to a A^3 + b A^5 over tones
        20 dB above a measured numerical floor, at all five corners.
-     - ``make twotone`` on the extracted core with every bond fits all five
-       corners: 2.86, 0.03, 2.35, 0.63 and 4.01 dBm at tt, ss_hot, ss_cold,
-       ff_hot and ff_cold, residuals at most 0.055 (``doc/runs/twotone.txt``).
+     - ``make twotone`` on the redrawn core with every bond fits all five
+       corners: 2.67, -0.42, 2.14, 0.77 and 4.10 dBm at tt, ss_hot, ss_cold,
+       ff_hot and ff_cold, residuals at most 0.043 (``doc/runs/twotone.txt``).
        ``make datasheet`` finishes and writes the datasheet from the
-       sign-off record and that run. The model still reads 2.9 to 7.5 dB high
+       sign-off record and that run. The model still reads 2.8 to 7.6 dB high
        (pending: model-iip3-two-tone).
    * - R6.6
      - The kick testbench read about 1e-7 on stable and unstable variants

@@ -211,8 +211,8 @@ on the schematic.
    * - ``twotone.txt``
      - ``make twotone JOBS=4``
      - Two-tone IIP3 on the extracted core with the package at the five
-       corners, six powers from -30 to -15 dBm a tone (the default then), each
-       run again at reltol=1e-5 for its numerical floor. It gives the fit of
+       corners, five powers from -30 to -18 dBm a tone, each run again at
+       reltol=1e-5 for its numerical floor. It gives the fit of
        each product's phasors with its residual, the settling check and the
        model's IIP3 beside it
    * - ``twotone_package_low_powers.txt``

@@ -86,7 +86,7 @@ The kick testbench puts a 100 ps, 0.5 mA pulse into the drain and compares the d
 
 Stability costs noise. Rdamp's thermal noise sits in M2's gate, and the noise figure at tt is 1.89 dB against 1.74 dB for the old circuit on the same package (`doc/runs/package_lsret_baseline_noise.txt`) and 1.68 dB signed off with lsret on the board. That is more than the 0.1 dB that the re-derivation aimed at (pending: nf-bond-damping). Lg, Ls and Ld were re-derived on the redrawn core with every bond in place (`doc/runs/coils_redraw.txt`): Ld at 2.15 nH holds S22 at -11.7 dB at ss_cold where 2.2 nH buys 0.03 dB of S21 for 1.1 dB of S22, and Ls at 0.375 nH leaves the 11 dB S21 row 0.33 dB of margin. The input shares its match with the second band, so S11 is recorded up to 5.825 GHz: at most -11.24 dB (ff_cold), short of the -12 dB aim, which Ls at 0.4 nH would reach for 0.1 dB of S21 (figure s11_5g825_max_db of the sp bench). Narrowing Mdiode to 0.8 um raised vcas for M1's drain, which took S21 at ff, 1.08 V and 105 C from 10.72 to 11.11 dB (pending: headroom-m1).
 
-The model rows come from the model bench, whose parameters are block simulations of the extracted core at each corner. Its IIP3 reads above a two-tone transient on the whole amplifier with the extracted core (`make twotone`, `doc/runs/twotone.txt`), which fits the phasors of the third-order products to a A^3 + b A^5 over the tones that stand 20 dB above the run's numerical floor, and takes IIP3 from the cubic term. It gives 2.86, 0.03, 2.35, 0.63 and 4.01 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold, against the model's 8.68, 2.96, 9.87, 4.51 and 11.42 dBm. The model holds the drain at AC ground and leaves out M1's nonlinear gate charge (`doc/failures/model-iip3-optimistic.rst`), so design with the two-tone figures. Both meet the row. The textbook input impedance Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs), with Cgs taken as M1's effective input capacitance inside the cascode (534 fF), read 73 + j36 ohm looking into Lg at tt, against 42 + j22 ohm simulated and 41 + j23 ohm from the model's block cascade, both on the blocks' ideal ground (`make model`, extracted core, `doc/runs/model_tt.txt`, on the circuit before lsret had its bond). The textbook line puts all of that capacitance between gate and source, takes gm at DC and leaves out the drain's loading. The design review traces the gap to those three, and the model's form that prints each of them is pending (model-fet-equations).
+The model rows come from the model bench, whose parameters are block simulations of the extracted core at each corner. Its IIP3 reads above a two-tone transient on the whole amplifier with the extracted core (`make twotone`, `doc/runs/twotone.txt`), which fits the phasors of the third-order products to a A^3 + b A^5 over the tones that stand 20 dB above the run's numerical floor, and takes IIP3 from the cubic term. It gives 2.67, -0.42, 2.14, 0.77 and 4.10 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold on the redrawn core, against the model's 8.41, 2.42, 9.56, 4.91 and 11.74 dBm. The model holds the drain at AC ground and leaves out M1's nonlinear gate charge (`doc/failures/model-iip3-optimistic.rst`), so design with the two-tone figures. Both meet the row. The textbook input impedance Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs), with Cgs taken as M1's effective input capacitance inside the cascode (534 fF), read 73 + j36 ohm looking into Lg at tt, against 42 + j22 ohm simulated and 41 + j23 ohm from the model's block cascade, both on the blocks' ideal ground (`make model`, extracted core, `doc/runs/model_tt.txt`, on the circuit before lsret had its bond). The textbook line puts all of that capacitance between gate and source, takes gm at DC and leaves out the drain's loading. The design review traces the gap to those three, and the model's form that prints each of them is pending (model-fet-equations).
 
 The nominal supply power (8.90 mW) is from the startup testbench at tt, above the 8.5 mW aim and within the 9.0 mW that the 11 dB S21 row on every bond may take, and the highest core current of any corner or sample is at ff_hot: 11.37 mA of supply current nominal, 11.77 mA in the worst of 20 samples (`doc/runs/current_ff_hot_20.txt`). |Delta| peaks at 0.1 GHz, where Cin and Cs block both ports and S11 and S22 approach 1. The start-up time is taken from a release of the reference from its zero-current state with the supply present, so a start-up that never conducts reads 1000 us (`doc/failures/startup-time-from-ramp.rst`).
 
