@@ -26,13 +26,13 @@ model: requirements layout
 	$(PYTHON) -m hemla.model --from build/model-run/spec/model/tt --folder build/model --budget --json build/model/model.json
 
 datasheet: requirements layout model
-	@echo "make datasheet: every bench at every corner, then the Touchstone fits and plots, 2 minutes with JOBS=7 on a fresh clone on 2026-12-25, layout included"
+	@echo "make datasheet: every bench at every corner, then the Touchstone fits and plots, 3.5 minutes with JOBS=7 on 2026-12-25, model and layout included"
 	$(PYTHON) -m hemla.datasheet --jobs $(JOBS)
 
 twotone: requirements layout
 	@echo "make twotone: the model bench at the five corners through signoff sim, about 1 minute with JOBS=2"
 	signoff sim signoff/hemla.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j $(JOBS) --out build/twotone-model
-	@echo "make twotone: 55 two-tone transients on the extracted core, five powers and their floor runs at each of five corners, 22 minutes with JOBS=7 on a fresh clone on 2026-12-25, so expect about 40 with JOBS=4"
+	@echo "make twotone: 55 two-tone transients on the extracted core, five powers and their floor runs at each of five corners, 22 minutes with JOBS=7 on a fresh clone on 2026-12-25, and 54 with JOBS=4 on a shared machine the same day"
 	$(PYTHON) -m hemla.twotone build/twotone-model/spec/values.csv --jobs $(JOBS)
 
 sweep-temp: requirements layout

@@ -41,7 +41,7 @@ In the reference, the K = 8 NMOS pair sits in two identical rows of XMN2 half, X
 
 The output match is Cs, a MIM whose top plate is fed from the drain line and whose bottom plate leads to rfout on TopMetal1, so its substrate capacitance sits beside the pad instead of in the Ld tank. A ring of substrate ties surrounds it.
 
-An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted blocks' within 0.090 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.090 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on the circuit of commit dbff556 (the circuit has not changed since), with every die port on its bond.
+An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted blocks' within 0.090 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.090 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on commit a1fe382, with every block drawn and every die port on its bond.
 
 ## Results
 
@@ -114,8 +114,8 @@ Both install the Python packages of `requirements.txt` with pip first (`make req
 | `make corners` | The same at ss_hot, ss_cold, ff_hot and ff_cold. The sp testbench gives Rollett K, \|Delta\| and mu from 0.1 to 20 GHz, mu from 3 to 20 GHz, and K and mu from 20 to 40 GHz, each with its frequency, and runs again with one downbond lifted on each return for the rows that ask for it (about 1 minute). |
 | `make sweep-temp` | NF, S21 and S11 in 5 C steps from -40 to 105 C at tt, through `signoff sim --at temp=...`. |
 | `make model` | Runs the model bench at tt through `signoff sim`, then reruns its blocks on that netlist and prints the full report: the device block's noise parameters, each block's share of the noise factor, Zin from the equation beside the block cascade and the simulation, IIP3 across the band, and the error budget of NF and S21 at 1.08 and 1.32 V and -40 and 105 C. It writes `build/model/model.json`. |
-| `make datasheet` | Runs every testbench and the model at every corner through `signoff sim`, then writes `doc/datasheet.rst`, its plots in `doc/plots/` and a Touchstone file with noise parameters for each corner in `build/touchstone/` (2 minutes with `JOBS=7` on a fresh clone on 2026-12-25, layout included). |
-| `make twotone` | A two-tone transient on the whole amplifier at the five corners, at five powers from -30 to -18 dBm a tone, each run again at reltol=1e-5 to measure its numerical floor. IIP3 comes from the cubic term of a fit of the IM3 phasors to a A^3 + b A^5 over the points 20 dB above their floor, with the model's IIP3 beside it. A corner without such a fit is printed as unmet, and the target then fails (22 minutes with `JOBS=7` on a fresh clone on 2026-12-25, about 40 with `JOBS=4`). |
+| `make datasheet` | Runs every testbench and the model at every corner through `signoff sim`, then writes `doc/datasheet.rst`, its plots in `doc/plots/` and a Touchstone file with noise parameters for each corner in `build/touchstone/` (3.5 minutes with `JOBS=7` on 2026-12-25, model and layout included). |
+| `make twotone` | A two-tone transient on the whole amplifier at the five corners, at five powers from -30 to -18 dBm a tone, each run again at reltol=1e-5 to measure its numerical floor. IIP3 comes from the cubic term of a fit of the IM3 phasors to a A^3 + b A^5 over the points 20 dB above their floor, with the model's IIP3 beside it. A corner without such a fit is printed as unmet, and the target then fails (22 minutes with `JOBS=7` on a fresh clone on 2026-12-25, and 54 with `JOBS=4` on a shared machine the same day). |
 | `make layout` | Draws every block with its script in `layout/` into `build/gds/` with the kit's PCells, prints each path's resistance and current density, and writes the pictures in `doc/`. |
 | `make rules` | Measures LU.b, the wide-line spacing of Metal1 to Metal5 and TopMetal2, and Metal5's density (M5.k) on every drawn block (`layout/rules.py`). |
 | `make density` | Runs the kit's density deck on every drawn block and prints each layer's density. The minima need the chip's fill, so the deck's run fails on them. |
