@@ -109,7 +109,7 @@ def sheets():
     """Sheet and cut resistances (ohm) of each variant in the kit's Magic extraction file."""
     values = {name: {} for name in VARIANTS}
     current = None
-    with open(EXTRACTION) as stream:
+    with open(EXTRACTION, encoding="utf-8") as stream:
         for line in stream:
             words = line.split()
             if not words:
