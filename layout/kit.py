@@ -6,6 +6,9 @@ import klayout.lay as lay
 
 GRID = 0.005
 
+# A single column of cuts needs only the minimum cut space, where an array needs more
+COLUMN_SPACE = 0.22
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -59,18 +62,25 @@ class Drawing:
                 count += 1
         return count
 
+    def column(self, layer, x, low, high):
+        """One column of cuts centred on x between low and high; returns their count."""
+        size, space = self.cut_sizes[layer]
+        rows = spread(low, high, size, COLUMN_SPACE, 0.05)
+        for y in rows:
+            self.box(layer, x - size / 2, y, x + size / 2, y + size)
+        return len(rows)
+
+    def ptap(self, x1, y1, x2, y2):
+        """A strip of substrate ties with its Metal1."""
+        self.place("ptap1", x1, y1, w=microns(round(x2 - x1, 3)), l=microns(round(y2 - y1, 3)))
+        self.box("Metal1", x1, y1, x2, y2)
+
     def ptap_ring(self, x1, y1, x2, y2, width):
-        """A ring of substrate ties with its Metal1, outer corners at (x1, y1) and (x2, y2)."""
-        side = round(x2 - x1, 3)
-        height = round(y2 - y1 - 2 * width, 3)
-        self.place("ptap1", x1, y1, w=microns(side), l=microns(width))
-        self.place("ptap1", x1, y2 - width, w=microns(side), l=microns(width))
-        self.place("ptap1", x1, y1 + width, w=microns(width), l=microns(height))
-        self.place("ptap1", x2 - width, y1 + width, w=microns(width), l=microns(height))
-        self.box("Metal1", x1, y1, x2, y1 + width)
-        self.box("Metal1", x1, y2 - width, x2, y2)
-        self.box("Metal1", x1, y1, x1 + width, y2)
-        self.box("Metal1", x2 - width, y1, x2, y2)
+        """A ring of substrate ties, outer corners at (x1, y1) and (x2, y2)."""
+        self.ptap(x1, y1, x2, y1 + width)
+        self.ptap(x1, y2 - width, x2, y2)
+        self.ptap(x1, y1 + width, x1 + width, y2 - width)
+        self.ptap(x2 - width, y1 + width, x2, y2 - width)
 
     def write(self, path, root):
         self.top.flatten(True)

@@ -95,7 +95,7 @@ DECAP_VSS_X = (ARRAY[0] + 2 * ARRAY_PITCH - 2.1, ARRAY[0] + 2 * ARRAY_PITCH + 0.
 
 drawing = Drawing("lna_core", LAYERS, CUTS)
 top = drawing.top
-box, label, place, cuts = drawing.box, drawing.label, drawing.place, drawing.cuts
+box, label, place, cuts, column, ptap = drawing.box, drawing.label, drawing.place, drawing.cuts, drawing.column, drawing.ptap
 paths = {}
 
 
@@ -122,11 +122,6 @@ def nmos(x, fingers, width=FINGER, base=0.0):
     return strips, gates
 
 
-def ptap(x1, y1, x2, y2):
-    place("ptap1", x1, y1, w=microns(round(x2 - x1, 3)), l=microns(round(y2 - y1, 3)))
-    box("Metal1", x1, y1, x2, y2)
-
-
 def strap(gates, end, contacted=True, height=FINGER, base=0.0):
     """Poly bar across the finger ends; returns the Metal1 bar's y range when contacted."""
     poly = (height + 0.18, height + 0.53) if end == "top" else (base - 0.53, base - 0.18)
@@ -148,24 +143,18 @@ def bar(strips, rows, x1=None, x2=None):
     box("Metal2", x1, rows[0], x2, rows[1])
     for x in strips:
         box("Metal1", x - PAD / 2, rows[0], x + PAD / 2, rows[1])
-        for y in spread(rows[0], rows[1], 0.19, 0.22, 0.05):
-            box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
+        column("Via1", x, *rows)
 
 
 def straps(strips, span, rows):
     """Metal2 strap over part of each strip, a Via1 column on it, and Via2 up to a plate in some rows.
 
     Returns the Via1 and Via2 cuts on one strap."""
-    via1 = spread(span[0], span[1], 0.19, 0.22, 0.05)
-    via2 = spread(rows[0], rows[1], 0.19, 0.22, 0.05)
     for x in strips:
         box("Metal1", x - PAD / 2, 0.0, x + PAD / 2, FINGER)
         box("Metal2", x - STRAP / 2, span[0], x + STRAP / 2, span[1])
-        for y in via1:
-            box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
-        for y in via2:
-            box("Via2", x - 0.095, y, x + 0.095, y + 0.19)
-    return len(via1), len(via2)
+        counts = column("Via1", x, *span), column("Via2", x, *rows)
+    return counts
 
 
 def pair():
@@ -178,7 +167,7 @@ def pair():
     # Strap M1's source strips on their lower half and its drains on their upper half, so that no source strap
     # runs beside a mid strap, with the source plate below the middle and the mid bar above it
     cut1, cut2 = straps(source, (0.0, SPLIT), LOWER)
-    straps(mid1, (SPLIT, UPPER[1]), UPPER)
+    mid_cut1, mid_cut2 = straps(mid1, (SPLIT, UPPER[1]), UPPER)
     # Leave the plate through a window right of the gate feed, since a plate across the whole bottom gate bus
     # adds its overlap to Cgs
     x1, x2 = source[0] - 0.3, source[-1] + 0.3
@@ -193,26 +182,22 @@ def pair():
                        "exit": (exit[1] - exit[0], LOWER[0] - PORT_Y), "collected": SOURCE_EXIT[0]}
 
     # Leave M2's strips unstrapped, since a strap beside every drain strip couples the drain to the mid node and
-    # the cascode then oscillates; short fingers keep each strip's current within Metal1's limit instead
-    # Take each strip up through its own pad, since a Metal2 bar across the other net's strips couples them too
+    # the cascode then oscillates; short fingers keep each strip's current within Metal1's limit instead. Take
+    # each strip up through its own pad, since a Metal2 bar across the other net's strips couples them too.
     mid_bottom = PLATE_TOP + 0.6
-    for strips, band, via2 in ((drain, DRAIN_BAND, DRAIN_BAND), (mid2, MID_BAND, (mid_bottom, MID_BAND[1]))):
+    counts = {}
+    for name, strips, band, via2 in (("drain", drain, DRAIN_BAND, DRAIN_BAND),
+                                     ("mid", mid2, MID_BAND, (mid_bottom, MID_BAND[1]))):
         for x in strips:
             box("Metal1", x - PAD / 2, M2_BASE, x + PAD / 2, FINGER)
             box("Metal2", x - STRAP / 2, band[0], x + STRAP / 2, band[1])
-            for y in spread(band[0], band[1], 0.19, 0.22, 0.05):
-                box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
-            for y in spread(via2[0], via2[1], 0.19, 0.22, 0.05):
-                box("Via2", x - 0.095, y, x + 0.095, y + 0.19)
-    plate_top = PLATE_TOP
+            counts[name] = column("Via1", x, *band), column("Via2", x, *via2)
     x1, x2 = drain[0] - 0.3, drain[-1] + 0.3
-    box("Metal3", x1, PORT_Y, x2, plate_top)
-    box("Metal4", x1, PORT_Y, x2, plate_top)
-    cuts("Via3", x1, PORT_Y, x2, plate_top)
+    box("Metal3", x1, PORT_Y, x2, PLATE_TOP)
+    box("Metal4", x1, PORT_Y, x2, PLATE_TOP)
+    cuts("Via3", x1, PORT_Y, x2, PLATE_TOP)
     label("Metal3", "drain", (x1 + x2) / 2, PORT_Y + 0.5)
-    via1 = len(spread(*DRAIN_BAND, 0.19, 0.22, 0.05))
-    paths["drain"] = {"strips": len(drain), "via1": via1, "plate": (x2 - x1, plate_top - PORT_Y),
-                      "via2": (len(spread(*DRAIN_BAND, 0.19, 0.22, 0.05)), len(spread(mid_bottom, MID_BAND[1], 0.19, 0.22, 0.05)))}
+    paths["drain"] = {"strips": len(drain), "plate": (x2 - x1, PLATE_TOP - PORT_Y), "cuts": counts}
 
     # Mid bar over M1's upper half, rising over M2 above its drain plate
     joint = M2_X - 0.3
@@ -227,8 +212,7 @@ def pair():
     for name in ("Via3", "Via4"):
         cuts(name, *m1_part)
         cuts(name, m2_part[0], UPPER[1] + 0.3, m2_part[2], MID_TOP)
-    paths["mid"] = {"strips": (len(mid1) - 1, len(mid2) - 1), "via1": (cut1, via1),
-                    "via2": len(spread(*UPPER, 0.19, 0.22, 0.05)),
+    paths["mid"] = {"strips": (len(mid1) - 1, len(mid2) - 1), "via1": mid_cut1, "via2": mid_cut2,
                     "bar": (M2_X - mid1[-1], {"Metal3": UPPER[1] - UPPER[0], "Metal4": UPPER[1] - UPPER[0],
                                               "Metal5": MID_TOP - UPPER[0]})}
 
@@ -271,7 +255,7 @@ def pair():
     # Rise to the vcas line from M2's top gate bar
     box("Metal2", m2[-1] - 2.0, FINGER + 0.23, m2[-1] - 0.5, VCAS_Y[1])
     cuts("Via1", m2[-1] - 2.0, FINGER + 0.23, m2[-1] - 0.5, high)
-    return left[0], link2, middle
+    return left[0], link2
 
 
 def mirror(left):
@@ -483,10 +467,7 @@ def ties(left, right, feed_y):
     x, y = CIN_AT
     cx1, cy1 = x - 2.5, y - 2.5
     cx2, cy2 = x + CIN_SIDE + 1.5, y + CIN_SIDE + 1.5
-    ptap(cx1, cy1, cx2, cy1 + TIE)
-    ptap(cx1, cy2 - TIE, cx2, cy2)
-    ptap(cx1, cy1 + TIE, cx1 + TIE, cy2 - TIE)
-    ptap(cx2 - TIE, cy1 + TIE, cx2, cy2 - TIE)
+    drawing.ptap_ring(cx1, cy1, cx2, cy2, TIE)
 
     # Ties on both sides of Rfeed, up to the ring and across to Cin's
     low, high = feed_y + 0.5, GATE_Y - 1.2
@@ -507,10 +488,10 @@ def gate_resistance(gate):
     squared, the resistance that adds to Lg's loss."""
     xs = np.array(gate["gates"])
     count = len(xs)
-    top_sheet = SHEET["Metal2"]
+    sheet = SHEET["Metal2"]
     finger = CUT["Cont"] + CUT["Via1"]
 
-    # Nodes: top bus, bottom bus and the finger gates at each x, then the two link ends
+    # Nodes: top bus, bottom bus and the finger gates at each x
     nodes = 3 * count
     conductance = np.zeros((nodes, nodes))
 
@@ -526,11 +507,11 @@ def gate_resistance(gate):
         join(count + k, 2 * count + k, finger)
         if k + 1 < count:
             step = xs[k + 1] - xs[k]
-            join(k, k + 1, top_sheet * step / gate["bus"])
-            join(count + k, count + k + 1, SHEET["Metal2"] * step / gate["bus"])
-    link = SHEET["Metal2"] * gate["height"] / gate["link"]
-    join(0, count, link + top_sheet * (xs[0] - gate["left"]) / gate["bus"])
-    join(count - 1, 2 * count - 1, link + top_sheet * (gate["right"] - xs[-1]) / gate["bus"])
+            join(k, k + 1, sheet * step / gate["bus"])
+            join(count + k, count + k + 1, sheet * step / gate["bus"])
+    link = sheet * gate["height"] / gate["link"]
+    join(0, count, link + sheet * (xs[0] - gate["left"]) / gate["bus"])
+    join(count - 1, 2 * count - 1, link + sheet * (gate["right"] - xs[-1]) / gate["bus"])
 
     # Feed the bottom bus's middle node with 1 A and sink it equally at the fingers
     port = count + int(np.argmin(abs(xs - gate["middle"])))
@@ -539,10 +520,8 @@ def gate_resistance(gate):
     current[port] += 1.0
     keep = [k for k in range(nodes) if k != port]
     voltage = np.zeros(nodes)
-    voltage[keep] = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep] - 0.0)
-    spread_resistance = -float(voltage[2 * count:].mean())
-    feed = SHEET["Metal2"] * gate["feed"] / FEED
-    return feed + spread_resistance
+    voltage[keep] = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep])
+    return sheet * gate["feed"] / FEED - float(voltage[2 * count:].mean())
 
 
 def report():
@@ -560,19 +539,20 @@ def report():
 
     # M1's strips: Metal1 alone carries the half beyond the strap, and the strap at most the whole strip
     strip = CORE_CURRENT / (PAIR_FINGERS // 2)
-    for name, via2 in (("M1 source", paths["source"]["via2"]), ("M1 drain to mid", paths["mid"]["via2"])):
+    for name, path in (("M1 source", paths["source"]), ("M1 drain to mid", paths["mid"])):
         check(f"{name} strap, Metal2", strip / STRAP, LIMIT["Metal2"], "mA/um")
         check(f"{name} strip, Metal1", strip * (1 - SPLIT / FINGER) / PAD, LIMIT["Metal1"], "mA/um")
-        check(f"{name}, Via1 cut", strip / paths["source"]["via1"], LIMIT["Via"], "mA")
-        check(f"{name}, Via2 cut", strip / via2, LIMIT["Via"], "mA")
+        check(f"{name}, Via1 cut", strip / path["via1"], LIMIT["Via"], "mA")
+        check(f"{name}, Via2 cut", strip / path["via2"], LIMIT["Via"], "mA")
 
     # M2's strips on Metal1 alone, from the strip's far end to its band
     strip = CORE_CURRENT / (M2_FINGERS // 2)
-    for name, band, via2 in (("M2 drain", DRAIN_BAND, paths["drain"]["via2"][0]),
-                             ("M2 source from mid", MID_BAND, paths["drain"]["via2"][1])):
+    m2_cuts = paths["drain"]["cuts"]
+    for name, band, (via1, via2) in (("M2 drain", DRAIN_BAND, m2_cuts["drain"]),
+                                     ("M2 source from mid", MID_BAND, m2_cuts["mid"])):
         beyond = (M2_FINGER - (band[1] - band[0]) - 0.05) / M2_FINGER
         check(f"{name} strip, Metal1", strip * beyond / PAD, LIMIT["Metal1"], "mA/um")
-        check(f"{name}, Via1 cut", strip / paths["drain"]["via1"], LIMIT["Via"], "mA")
+        check(f"{name}, Via1 cut", strip / via1, LIMIT["Via"], "mA")
         check(f"{name}, Via2 cut", strip / via2, LIMIT["Via"], "mA")
 
     # Plates and the mid bar, where the whole current crosses from M1 to M2
@@ -588,20 +568,24 @@ def report():
     # Series resistance of the source, mid and drain paths
     contacts = len(spread(0.0, FINGER, 0.16, 0.18, 0.07))
     short = len(spread(0.0, M2_FINGER, 0.16, 0.18, 0.07))
-    m1_strip = (CUT["Diffusion contact"] / contacts + CUT["Via1"] / paths["source"]["via1"]
+
+    def m1_strip(path):
+        return (CUT["Diffusion contact"] / contacts + CUT["Via1"] / path["via1"] + CUT["Via2"] / path["via2"]
                 + SHEET["Metal2"] * (FINGER / 2) / STRAP / 2)
-    m2_strip = (CUT["Diffusion contact"] / short + CUT["Via1"] / paths["drain"]["via1"]
+
+    def m2_strip(via1, via2):
+        return (CUT["Diffusion contact"] / short + CUT["Via1"] / via1 + CUT["Via2"] / via2
                 + SHEET["Metal1"] * (M2_FINGER / 2) / PAD / 2)
-    drain_via2, mid_via2 = (CUT["Via2"] / count for count in paths["drain"]["via2"])
+
     width, length = paths["source"]["exit"]
     plate = parallel(SHEET["Metal3"], SHEET["Metal4"]) * (length / width + (paths["source"]["plate"][0] / 4) / 4.0)
-    source = (m1_strip + CUT["Via2"] / paths["source"]["via2"]) / paths["source"]["strips"] + plate
+    source = m1_strip(paths["source"]) / paths["source"]["strips"] + plate
     width, length = paths["drain"]["plate"]
     plate = parallel(SHEET["Metal3"], SHEET["Metal4"]) * (length / 2) / width
-    drain = (m2_strip + drain_via2) / paths["drain"]["strips"] + plate
+    drain = m2_strip(*m2_cuts["drain"]) / paths["drain"]["strips"] + plate
     strips1, strips2 = paths["mid"]["strips"]
     bar_ohm = SHEET["Metal3"] / len(heights) * (run + PITCH * PAIR_FINGERS / 3) / min(heights.values())
-    mid = (m1_strip + CUT["Via2"] / paths["mid"]["via2"]) / strips1 + (m2_strip + mid_via2) / strips2 + bar_ohm
+    mid = m1_strip(paths["mid"]) / strips1 + m2_strip(*m2_cuts["mid"]) / strips2 + bar_ohm
     for name, value in (("source path, strips to port", source), ("drain path, strips to port", drain),
                         ("mid path, M1 drains to M2 sources", mid)):
         print(f"  {name:<46} {value:7.3f} ohm")
@@ -609,7 +593,7 @@ def report():
         raise RuntimeError(f"over the limit: {', '.join(failures)}")
 
 
-left, link2, middle = pair()
+left, link2 = pair()
 left, feed_y = mirror(left)
 right = vcas_stack(link2)
 capacitors()
