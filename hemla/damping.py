@@ -1,10 +1,8 @@
 """Rdamp against noise and stability"""
 
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,21 +26,9 @@ def with_resistor(netlist, ohms):
     return RDAMP.sub(lambda match: f"R{match[1][1:]} {match[2]} {ohms:g}", netlist)
 
 
-def rerun(folder, target, ohms, home):
+def rerun(folder, target, ohms):
     """Copy one run folder, replace Rdamp, and rerun its deck and figures."""
-    shutil.copytree(folder, target)
-    cells = target / "cells.spice"
-    cells.write_text(with_resistor(cells.read_text(), ohms))
-    deck = target / "run.sp"
-    deck.write_text(deck.read_text().replace(str(folder.resolve()), str(target.resolve())))
-    for old in target.glob("*.txt"):
-        old.unlink()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True,
-                          env=dict(os.environ, HOME=str(home)))
-    (target / "run.log").write_text(done.stdout + done.stderr)
-    found = runner.ERROR.search(done.stdout + done.stderr)
-    if done.returncode or found:
-        raise runner.SimulationError(f"ngspice failed in {target}: " + (found[0] if found else f"exit {done.returncode}"))
+    runner.rerun(folder, target, with_resistor((folder / "cells.spice").read_text(), ohms))
     bench = folder.parent.name
     figures = dict(post.sp(target) if bench == "sp" else post.noise_bench(target))
     return bench, folder.name, {name: figures[name] for name in FIGURES[bench]}
@@ -66,8 +52,7 @@ def main(argv=None):
     try:
         for ohms in [float(value) for value in args.ohms.split(",")]:
             print(f"Rdamp {ohms:g} ohm", flush=True)
-            jobs = [(folder, out / f"{ohms:g}" / folder.parent.name / folder.name, ohms, (run / "spice").resolve())
-                    for folder in folders]
+            jobs = [(folder, out / f"{ohms:g}" / folder.parent.name / folder.name, ohms) for folder in folders]
             with ThreadPoolExecutor(args.jobs) as pool:
                 for bench, where, figures in pool.map(lambda job: rerun(*job), jobs):
                     print(f"  {bench:5s} {where:52s} " + " ".join(f"{name}={value:.4g}" for name, value in figures.items()),

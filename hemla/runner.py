@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -73,7 +74,6 @@ def run(folder, title, body, corner=None, temp=None, vdd=None, params=(), header
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     # Put the corner's parameters last, since the last .param wins over a deck's defaults
     if header_text is None:
         params = (("vdd", corner["vdd"] if vdd is None else vdd), *params)
@@ -81,9 +81,28 @@ def run(folder, title, body, corner=None, temp=None, vdd=None, params=(), header
     else:
         deck_header = header_text + "\n"
     extra = "".join(f".param {name}={value}\n" for name, value in params)
-    deck = folder / "run.sp"
-    deck.write_text(f"* {title}\n{deck_header}{body}\n{extra}.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "run.sp").write_text(f"* {title}\n{deck_header}{body}\n{extra}.end\n")
+    return simulate(folder)
+
+
+def rerun(source, target, netlist):
+    """Copy a signoff run folder to target with netlist as its cells.spice, and run its deck again there."""
+    source, target = Path(source), Path(target)
+    shutil.rmtree(target, ignore_errors=True)
+    shutil.copytree(source, target)
+    for old in target.glob("*.txt"):
+        old.unlink()
+    deck = target / "run.sp"
+    deck.write_text(deck.read_text().replace(str(source.resolve()), str(target.resolve())))
+    (target / "cells.spice").write_text(netlist)
+    return simulate(target)
+
+
+def simulate(folder):
+    """Run the run.sp that folder holds; return the log text, or raise on any ngspice error."""
+    folder = Path(folder)
+    spiceinit(folder)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     found = ERROR.search(log)

@@ -2,8 +2,6 @@
 
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -53,22 +51,10 @@ def figures(bench, folder):
 
 def rerun(source, folder, nets):
     """Copy a signoff run folder, short the named nets' wiring and run its deck again."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    deck = (source / "run.sp").read_text().replace(str(source.resolve()), str(folder.resolve()))
-    (folder / "run.sp").write_text(deck)
-    netlist, count = short_nets((source / "cells.spice").read_text(), nets)
+    netlist, count = short_nets((Path(source) / "cells.spice").read_text(), nets)
     if nets and not count:
         raise MeasurementError(f"no wiring resistor on {', '.join(sorted(nets))} in {source}")
-    (folder / "cells.spice").write_text(netlist)
-    runner.spiceinit(folder)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    found = runner.ERROR.search(log)
-    if done.returncode or found:
-        raise MeasurementError(f"ngspice failed in {folder}: " + (found[0] if found else f"exit {done.returncode}"))
+    runner.rerun(source, folder, netlist)
     return count
 
 
@@ -99,7 +85,7 @@ def main(argv=None):
             count = rerun(source, out / label.replace(",", "_"), group)
             value = figures(arguments.bench, out / label.replace(",", "_"))[1]
             print(f"{label:<24} {count:>6} {value:12.3f} {value - base:8.3f}", flush=True)
-    except (MeasurementError, OSError) as error:
+    except (MeasurementError, runner.SimulationError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

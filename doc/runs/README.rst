@@ -189,8 +189,8 @@ on the schematic.
        ``doc/runs/merged_cascode.patch``
      - The merged-diffusion cascode against the side-by-side pair on extraction
    * - ``rdamp_redrawn.txt``
-     - The sign-off run's sp decks rerun with Rdamp shorted in the extracted
-       netlist
+     - ``python3 -m hemla.damping`` on the sign-off run's sp and noise folders,
+       Rdamp at 25 ohm and shorted
      - Why Rdamp stays on the redrawn core
    * - ``mismatch_tt_300_drawn.txt``
      - ``signoff sim ... startup --corner tt --samples 300``
