@@ -432,7 +432,8 @@ cgm_ref and out_match are drawn and extracted too.
        core s21_budget reads 11.33 dB (ss_hot) at 8.90 mW, 9.29 mW in the
        worst sample, with Mb trimmed for the current that row needs, and S11
        up to 5.825 GHz at most -11.24 dB (ff_cold), short of the -12 dB aim
-       (``doc/runs/signoff_hemla.txt``, ``doc/runs/coils_redraw.txt``).
+       (``doc/runs/signoff_hemla.txt``, ``doc/runs/corners_drawn.txt``,
+       ``doc/runs/coils_redraw.txt``).
    * - R7.3
      - Stability with a downbond lifted and above 20 GHz was only recorded.
      - high

@@ -170,6 +170,10 @@ on the schematic.
      - ``signoff run signoff/CONFIG.toml``
      - The sign-off runs behind the README's results, with each row's worst
        corner and the faults, and each drawn block's DRC, LVS and row
+   * - ``corners_drawn.txt``
+     - ``signoff run signoff/hemla.toml``
+     - Every figure of the sp and noise benches at each corner in the sign-off
+       run with every block drawn, beside the rows that signoff keeps
    * - ``coils_redraw.txt``
      - ``signoff sim ... sp noise --at ldrain=... --at lgate=... --at lsource=...``
      - Lg, Ls and Ld re-derived on the redrawn core with every bond in place

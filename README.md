@@ -84,7 +84,7 @@ The circuit makes the stability margins, with every die port on its bond. The sp
 
 The kick testbench puts a 100 ps, 0.5 mA pulse into the drain and compares the drain's swing from 4 to 5 ns with that of the first ns. It runs once with both ports in 50 ohm, and once with them in lossless inductors, 5.25 nH at rfin and 1.96 nH at rfout: the source and load that gave the Ccas-on-lsret fault its largest output and input reflection at its least K on the core as first drawn (0.173 at 9.26 GHz, ss_cold, one downbond lifted on each return, `doc/runs/kick_terminations.txt`). In 50 ohm the kick reads 6e-8 to 2e-6 on the intact design and on the fault alike, at every corner on both bond values, so that run shows only that the amplifier rings down between 50 ohm ports and cannot see a potential instability. Between the inductors the intact redrawn design reads 7.4e-4 to 1.3e-3, while the fault oscillates and the kick row catches it at every corner (`doc/runs/signoff_hemla.txt`; the first drawing's runs on both bond values are in `doc/runs/kick_fault.txt`). The reactive run shows that this one pair of terminations does not make the amplifier oscillate. It cannot show that no other passive source and load will, which is what K and mu show. Only the die damps the inductors' resonances with the pads, so a stable amplifier would fail the row if any of its ringing decayed with a time constant above about 1.3 ns.
 
-Stability costs noise. Rdamp's thermal noise sits in M2's gate, and the noise figure at tt is 1.89 dB against 1.74 dB for the old circuit on the same package (`doc/runs/package_lsret_baseline_noise.txt`) and 1.68 dB signed off with lsret on the board. That is more than the 0.1 dB that the re-derivation aimed at (pending: nf-bond-damping). Lg, Ls and Ld were re-derived on the redrawn core with every bond in place (`doc/runs/coils_redraw.txt`): Ld at 2.15 nH holds S22 at -11.7 dB at ss_cold where 2.2 nH buys 0.03 dB of S21 for 1.1 dB of S22, and Ls at 0.375 nH leaves the 11 dB S21 row 0.33 dB of margin. The input shares its match with the second band, so S11 is recorded up to 5.825 GHz: at most -11.24 dB (ff_cold), short of the -12 dB aim, which Ls at 0.4 nH would reach for 0.1 dB of S21 (figure s11_5g825_max_db of the sp bench). Narrowing Mdiode to 0.8 um raised vcas for M1's drain, which took S21 at ff, 1.08 V and 105 C from 10.72 to 11.11 dB (pending: headroom-m1).
+Stability costs noise. Rdamp's thermal noise sits in M2's gate, and the noise figure at tt is 1.89 dB against 1.74 dB for the old circuit on the same package (`doc/runs/package_lsret_baseline_noise.txt`) and 1.68 dB signed off with lsret on the board. That is more than the 0.1 dB that the re-derivation aimed at (pending: nf-bond-damping). Lg, Ls and Ld were re-derived on the redrawn core with every bond in place (`doc/runs/coils_redraw.txt`): Ld at 2.15 nH holds S22 at -11.7 dB at ss_cold where 2.2 nH buys 0.03 dB of S21 for 1.1 dB of S22, and Ls at 0.375 nH leaves the 11 dB S21 row 0.33 dB of margin. The input shares its match with the second band, so S11 is recorded up to 5.825 GHz: at most -11.24 dB (ff_cold), short of the -12 dB aim, which Ls at 0.4 nH would reach for 0.1 dB of S21 (figure s11_5g825_max_db of the sp bench in the sign-off run, extracted, `doc/runs/corners_drawn.txt`). Narrowing Mdiode to 0.8 um raised vcas for M1's drain, which took S21 at ff, 1.08 V and 105 C from 10.72 to 11.11 dB (`signoff sim signoff/hemla.toml sp --corner ff_hot --at vdd=1.08`, extracted, 2026-12-25, `doc/failures/core-redraw-margins.rst`; pending: headroom-m1).
 
 The model rows come from the model bench, whose parameters are block simulations of the extracted core at each corner. Its IIP3 reads above a two-tone transient on the whole amplifier with the extracted core (`make twotone`, `doc/runs/twotone.txt`), which fits the phasors of the third-order products to a A^3 + b A^5 over the tones that stand 20 dB above the run's numerical floor, and takes IIP3 from the cubic term. It gives 2.67, -0.42, 2.14, 0.77 and 4.10 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold on the redrawn core, against the model's 8.41, 2.42, 9.56, 4.91 and 11.74 dBm. The model holds the drain at AC ground and leaves out M1's nonlinear gate charge (`doc/failures/model-iip3-optimistic.rst`), so design with the two-tone figures. Both meet the row. The textbook input impedance Rg + Rcoil + gm Ls/Cgs + jw(Lg + Ls) + 1/(jw Cgs), with Cgs taken as M1's effective input capacitance inside the cascode (534 fF), read 73 + j36 ohm looking into Lg at tt, against 42 + j22 ohm simulated and 41 + j23 ohm from the model's block cascade, both on the blocks' ideal ground (`make model`, extracted core, `doc/runs/model_tt.txt`, on the circuit before lsret had its bond). The textbook line puts all of that capacitance between gate and source, takes gm at DC and leaves out the drain's loading. The design review traces the gap to those three, and the model's form that prints each of them is pending (model-fet-equations).
 
