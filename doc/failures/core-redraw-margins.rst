@@ -20,10 +20,11 @@ Cause
 The MIM bottom plates fill most of the cell, and the links between units were
 37.7 um wide. M2's 80 short fingers stretch its gate bars to 41 um of Metal1
 0.3 um wide, whose resistance adds to Rdamp's noise. The vss port sat on the
-substrate ring, so the supply's RF current returned through 4 ohm of 0.78 um
+substrate ring, so the supply's RF current returned through the ring's 0.78 um
 Metal1 before it reached the port. M2's narrow fingers and the replica trimmed
 for more current raise Vgs2, which takes M1's drain below its Vdsat at the
-hot, low-supply crossing (0.85 Vdsat on the schematic).
+hot, low-supply crossing (0.75 Vdsat on the schematic,
+``python3 -m hemla.crossings ff_1v08_hot``).
 
 Fix
 ---
