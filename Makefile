@@ -46,10 +46,14 @@ requirements:
 # Every drawn block has its script in layout/, named after its cell; kit.py holds their drawing helpers
 BLOCKS := $(basename $(notdir $(filter-out layout/rules.py layout/kit.py layout/__init__.py,$(wildcard layout/*.py))))
 
+# The kit's PCell loader writes its preprocessed modules under TMPDIR and deletes them again, so builds of two
+# copies at once, as signoff's faults run them, must not share one temporary folder
 layout:
+	@mkdir -p build/tmp
 	@for block in $(BLOCKS); do \
 		echo "make layout: $$block"; \
-		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$block.py || exit 1; \
+		TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+			klayout -zz -r layout/$$block.py || exit 1; \
 	done
 
 rules: requirements layout
