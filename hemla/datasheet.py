@@ -43,8 +43,10 @@ TYPICAL = "tt"
 STARTUP_FILE = "startup_current.txt"
 
 PORTS = {
-    "rfin": ("input", "RF input, matched to 50 ohm. Cin (2 pF) in the core blocks DC."),
-    "rfout": ("output", "RF output into 50 ohm through the L-match (Ld as the shunt arm, series Cs), DC blocked by Cs."),
+    "rfin": ("input", "RF input, matched to 50 ohm at the pad; a bond wire on it is not included. Cin (2 pF) in the "
+                      "core blocks DC."),
+    "rfout": ("output", "RF output, matched to 50 ohm at the pad through the L-match (Ld as the shunt arm, "
+                        "series Cs); a bond wire on it is not included. DC blocked by Cs."),
     "vdd": ("supply", "1.08 to 1.32 V. The testbenches feed it through 1 nH and 0.5 ohm of bond wire."),
     "vss": ("ground", "The die's ground and substrate. The testbenches return it to the board through 0.2 nH and 0.1 ohm, "
                       "four downbonds to an exposed paddle."),
@@ -721,14 +723,17 @@ def render(context):
     # Design
     lines += paragraph(
         "Hemla is a low-noise amplifier for the 5.15 to 5.35 GHz band on IHP SG13G2. It is an inductively "
-        "degenerated cascode whose input device is sized for simultaneous noise and input match, so the noise "
-        "match and the 50 ohm input match coincide. A constant-gm reference biases the input device through a "
+        "degenerated cascode whose input device is sized toward simultaneous noise and input match. Its optimum "
+        "source resistance stays above 50 ohm (see the pending list), so the noise figure at 50 ohm lies slightly "
+        "above Fmin. A constant-gm reference biases the input device through a "
         "cascoded replica mirror, which feeds the gate through a 20 kohm rppd resistor, and an L-match brings "
         "the drain tank to 50 ohm. The amplifier runs from 1.08 to 1.32 V at -40 to 105 C. It has no logic, "
         "so there is no logic testbench and no OpenROAD flow.")
     lines += paragraph(
         "Every block is drawn and extracted: the core (lna_core), the reference (cgm_ref) and the output match "
-        "(out_match). Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz outside the blocks.")
+        "(out_match). Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz outside the blocks. Every figure "
+        "assumes that Lg, Ls and Ld are not coupled. A small coupling between Lg and Ld makes the amplifier "
+        "potentially unstable and detunes the input match, so place these two coils apart.")
     for name, caption in (("lna_core", "The drawn core"), ("cgm_ref", "The drawn reference"),
                           ("out_match", "The drawn output match")):
         lines += [f".. figure:: {name}.png", "", f"   {caption}, as written by ``make layout``.", ""]

@@ -1,6 +1,7 @@
 * Hemla package
-* Every port of the die reaches the board through its own bond: vdd on a bond wire, the die's vss on four
-* downbonds to the exposed paddle, and lsret, the return of Ls, on two downbonds of its own.
+* Bonds three ports of the die to the board: vdd on a bond wire, the die's vss on four downbonds to the
+* exposed paddle, and lsret, the return of Ls, on two downbonds of its own. rfin and rfout have no bond here:
+* the testbenches drive and load them in 50 ohm at their pads.
 .param lground=0.2n rground=0.1 lret=0.2n rret=0.1
 
 .subckt package supply board vdd vss lsret

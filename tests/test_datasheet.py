@@ -267,7 +267,7 @@ def test_the_datasheet_names_every_row_and_its_run(tmp_path):
     assert "\\|Delta\\|" in text and " |Delta|" not in text
     assert "``signoff sim signoff/hemla.toml sp``, run on 2026-12-24" in text
     assert "- 11.50 (ss_hot)" in text and "- 13.50 (ff_cold)" in text
-    assert "not run" in text and "no logic testbench and no OpenROAD flow" in text
+    assert "not run" in text and "no logic testbench and no OpenROAD flow" in " ".join(text.split())
     assert "Row ``power`` is judged at tt alone. At ff_cold it reads 12.00 mW" in text
     assert "- +0.28" in text and "die temperature" in text
     assert "73.0 + j15.0" in text

@@ -1,6 +1,6 @@
 # Hemla
 
-Hemla is a low-noise amplifier for the 5.15 to 5.35 GHz band on IHP SG13G2, built for the receiver of an industrial wireless sensor node. It is an inductively degenerated cascode that runs from 1.08 to 1.32 V at -40 to 105 C. The input device is sized for simultaneous noise and input match, a constant-gm reference biases it through a cascoded replica mirror and a 20 kohm rppd feed, and an L-match brings the drain tank to 50 ohm. Every testbench holds the die in its package, and no port of the die reaches the board without its own modelled bond: vdd on a bond wire, the die's ground on four downbonds and Ls's return on two more.
+Hemla is a low-noise amplifier for the 5.15 to 5.35 GHz band on IHP SG13G2, built for the receiver of an industrial wireless sensor node. It is an inductively degenerated cascode that runs from 1.08 to 1.32 V at -40 to 105 C. The input device is sized toward simultaneous noise and input match, a constant-gm reference biases it through a cascoded replica mirror and a 20 kohm rppd feed, and an L-match brings the drain tank to 50 ohm. Every testbench holds the die in its package: vdd on a bond wire, the die's ground on four downbonds and Ls's return on two more. rfin and rfout are driven and loaded in 50 ohm at their pads, so every S-parameter and noise figure is referred to the pads. A bond wire on rfin or rfout detunes the input and output match, so the package or the board must match it out.
 
 ```
 rfin -|pad+ESD|- Cin - Lg -+- gate - M1 - M2 -+- drain - out_match -|pad+ESD|- rfout
@@ -14,11 +14,11 @@ rfin -|pad+ESD|- Cin - Lg -+- gate - M1 - M2 -+- drain - out_match -|pad+ESD|- r
 die's vss (pads, supply decap, substrate) -- four downbonds, 0.2 nH and 0.1 ohm -- board
 ```
 
-Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz (`models/coil.sp`), with Lg 2.4 nH, Ls 0.375 nH and Ld 2.15 nH. The source degeneration is the Ls coil plus lsret's bond, 0.575 nH in all. The pads with the kit's 2 kV ESD diodes (`models/pad.sp`), the 50 ohm ports and the package (`models/package.sp`) belong to the testbenches. The package holds the supply bond wire and the downbonds of the die's vss and of lsret, whose values (`lground`, `rground`, `lret`, `rret`) a run can set. lsret carries Ls alone. The cascode gate's bypass Ccas returns to vdd, where Ld returns the drain current, through about 25 ohm of rppd (Rdamp). On lsret's bond it made M2's gate inductive above 5.6 GHz and the amplifier potentially unstable (`doc/failures/lsret-bond-stability.rst`).
+Lg, Ls and Ld are lumped coils with Q = 10 at 5.25 GHz (`models/coil.sp`), with Lg 2.4 nH, Ls 0.375 nH and Ld 2.15 nH. Every figure assumes that Lg, Ls and Ld are not coupled. A small coupling between Lg and Ld makes the amplifier potentially unstable and detunes the input match, so place these two coils apart. The source degeneration is the Ls coil plus lsret's bond, 0.575 nH in all. The pads with the kit's 2 kV ESD diodes (`models/pad.sp`), the 50 ohm ports and the package (`models/package.sp`) belong to the testbenches. The package holds the supply bond wire and the downbonds of the die's vss and of lsret, whose values (`lground`, `rground`, `lret`, `rret`) a run can set. lsret carries Ls alone. The cascode gate's bypass Ccas returns to vdd, where Ld returns the drain current, through about 25 ohm of rppd (Rdamp). On lsret's bond it made M2's gate inductive above 5.6 GHz and the amplifier potentially unstable (`doc/failures/lsret-bond-stability.rst`).
 
 | Port of `lna` | Use |
 |---|---|
-| rfin, rfout | RF input and output, 50 ohm, DC blocked on the die |
+| rfin, rfout | RF input and output, matched to 50 ohm at their pads, DC blocked on the die |
 | vdd | supply, 1.08 to 1.32 V |
 | vss | the die's ground and substrate, bonded down to the paddle |
 | lsret | return of Ls, bonded to the paddle on its own two downbonds |
@@ -41,11 +41,11 @@ In the reference, the K = 8 NMOS pair sits in two identical rows of XMN2 half, X
 
 The output match is Cs, a MIM whose top plate is fed from the drain line and whose bottom plate leads to rfout on TopMetal1, so its substrate capacitance sits beside the pad instead of in the Ld tank. A ring of substrate ties surrounds it.
 
-An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted blocks' within 0.090 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.090 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on commit a1fe382, with every block drawn and every die port on its bond.
+An analytical model (`hemla/model.py`) rebuilds the noise figure, the input impedance and IIP3 from block simulations of the same netlists at each corner, and its noise figure agrees with the extracted blocks' within 0.090 dB at every corner (`doc/runs/signoff_hemla.txt`). Its blocks hold the die's vss and lsret on the board, because a chain of two-ports has no node to share, so its S21 read 0.43 dB (schematic) to 0.71 dB (extracted core) above the packaged amplifier's at tt before lsret had its bond, and its NF now differs from the transistors' by up to 0.090 dB where it differed by 0.007 dB (`doc/failures/model-package-ground.rst`). The [datasheet](doc/datasheet.rst) collects every figure over the corners, with plots to 40 GHz, the two-tone IIP3 beside the model's, the model's error budget over supply and temperature, and Touchstone files with noise parameters. `make datasheet JOBS=7` wrote it on 2026-12-25 on commit a1fe382, with every block drawn and vdd, vss and lsret on their bonds; its prose was later edited to match the generator's, without a rerun, and its figures are unchanged.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-25 (`doc/runs/signoff_hemla.txt`), with every block extracted from its layout and every die port on its own bond. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the five corners, or of the 20 mismatch samples where the row has samples.
+Every figure below comes from `signoff run signoff/hemla.toml`, run on 2026-12-25 (`doc/runs/signoff_hemla.txt`), with every block extracted from its layout and vdd, vss and lsret on their bonds. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of the five corners, or of the 20 mismatch samples where the row has samples.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ Each block also has its own configuration, which signs off its layout (DRC in th
 
 Sign-off extracts capacitance only. `make resistance` extracts the core with its wiring resistance as well (`doc/runs/resistance.txt`): NF rises by 0.14 dB at tt and 0.19 dB at ss_hot, to 2.03 and 2.66 dB, and S21 falls by 0.24 and 0.32 dB. Rerunning that deck with one net's wiring shorted at a time puts most of the NF in the gates of M2 (0.07 dB at ss_hot) and M1 (0.05 dB) and most of the S21 in the mid node between them (0.16 dB), the 20 ohm Via1 and Via2 cuts of M2's short fingers. The first drawing of the core lost 0.67 dB of NF and 1.2 dB of S21 to its wiring. The NF with wiring stays above its 2.0 and 2.6 dB budget (pending: nf-wiring).
 
-The circuit makes the stability margins, with every die port on its bond. The specification's rows run from 0.1 to 20 GHz, where mu's least value sits at 0.1 GHz: Cin and Cs block the ports there, mu is 1/\|S22\|, and below about 2.5 GHz the blocking capacitors hold it near 1 in any design. The own row from 3 to 20 GHz, where S21 is above 0 dB, holds mu at 1.02 and reads at least 1.033. K's least value from 0.1 to 20 GHz lies at the top of that sweep, and the sweep now runs on to 40 GHz, where K falls to 1.005 and mu stays at 1.049 or more. There \|S21\| and \|S12\| are both near 0.85, because the input and output pads share the die's vss and its downbonds couple them almost without loss, a reciprocal path that brings K toward 1 from above (`doc/failures/package-ground.rst`). With one downbond lifted on each return (0.4 nH and 0.2 ohm on the die's vss and on lsret), K is at least 1.028 and mu from 3 to 20 GHz at least 1.018 at every corner. Rdamp's 25 ohm is what holds that case: on the core as first drawn, K fell to 0.92 there at 20 ohm (`doc/runs/rdamp_scan.txt`), and the redrawn core with Rdamp shorted reads K 0.37 to 0.53 near 10 GHz (`doc/runs/rdamp_redrawn.txt`). The planted fault that returns Ccas to lsret again reads K 0.44 to 0.56 on every bond (`doc/runs/signoff_hemla.txt`).
+The circuit makes the stability margins, with vdd, vss and lsret on their bonds. The specification's rows run from 0.1 to 20 GHz, where mu's least value sits at 0.1 GHz: Cin and Cs block the ports there, mu is 1/\|S22\|, and below about 2.5 GHz the blocking capacitors hold it near 1 in any design. The own row from 3 to 20 GHz, where S21 is above 0 dB, holds mu at 1.02 and reads at least 1.033. K's least value from 0.1 to 20 GHz lies at the top of that sweep, and the sweep now runs on to 40 GHz, where K falls to 1.005 and mu stays at 1.049 or more. There \|S21\| and \|S12\| are both near 0.85, because the input and output pads share the die's vss and its downbonds couple them almost without loss, a reciprocal path that brings K toward 1 from above (`doc/failures/package-ground.rst`). With one downbond lifted on each return (0.4 nH and 0.2 ohm on the die's vss and on lsret), K is at least 1.028 and mu from 3 to 20 GHz at least 1.018 at every corner. Rdamp's 25 ohm is what holds that case: on the core as first drawn, K fell to 0.92 there at 20 ohm (`doc/runs/rdamp_scan.txt`), and the redrawn core with Rdamp shorted reads K 0.37 to 0.53 near 10 GHz (`doc/runs/rdamp_redrawn.txt`). The planted fault that returns Ccas to lsret again reads K 0.44 to 0.56 on every bond (`doc/runs/signoff_hemla.txt`).
 
 The kick testbench puts a 100 ps, 0.5 mA pulse into the drain and compares the drain's swing from 4 to 5 ns with that of the first ns. It runs once with both ports in 50 ohm, and once with them in lossless inductors, 5.25 nH at rfin and 1.96 nH at rfout: the source and load that gave the Ccas-on-lsret fault its largest output and input reflection at its least K on the core as first drawn (0.173 at 9.26 GHz, ss_cold, one downbond lifted on each return, `doc/runs/kick_terminations.txt`). In 50 ohm the kick reads 6e-8 to 2e-6 on the intact design and on the fault alike, at every corner on both bond values, so that run shows only that the amplifier rings down between 50 ohm ports and cannot see a potential instability. Between the inductors the intact redrawn design reads 7.4e-4 to 1.3e-3, while the fault oscillates and the kick row catches it at every corner (`doc/runs/signoff_hemla.txt`; the first drawing's runs on both bond values are in `doc/runs/kick_fault.txt`). The reactive run shows that this one pair of terminations does not make the amplifier oscillate. It cannot show that no other passive source and load will, which is what K and mu show. Only the die damps the inductors' resonances with the pads, so a stable amplifier would fail the row if any of its ringing decayed with a time constant above about 1.3 ns.
 
