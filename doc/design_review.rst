@@ -198,8 +198,8 @@ cgm_ref and out_match are drawn and extracted too.
      - Every testbench carries ``models/package.sp``: the die's vss through
        0.2 nH and 0.1 ohm, and lsret on its own bond since R6.1.
      - The rollett_k, rollett_delta, mu and kick rows at every corner on the
-       extracted core with vdd, vss and lsret on their bonds, and the rows of R6.1
-       to R7.3 below. The margin of K toward 20 GHz and above is set by the
+       extracted core with vdd, vss and lsret on their bonds, and the rows of
+       R6.1 to R7.3 below. The margin of K toward 20 GHz and above is set by the
        pads sharing the die's vss (``doc/failures/package-ground.rst``).
    * - R4.2
      - settle_us came from the supply ramp, where junction currents start the

@@ -267,11 +267,11 @@ def test_the_datasheet_names_every_row_and_its_run(tmp_path):
     assert "\\|Delta\\|" in text and " |Delta|" not in text
     assert "``signoff sim signoff/hemla.toml sp``, run on 2026-12-24" in text
     assert "- 11.50 (ss_hot)" in text and "- 13.50 (ff_cold)" in text
-    assert "not run" in text and "no logic testbench and no OpenROAD flow" in " ".join(text.split())
+    flat = " ".join(text.split())
+    assert "not run" in text and "no logic testbench and no OpenROAD flow" in flat
     assert "Row ``power`` is judged at tt alone. At ff_cold it reads 12.00 mW" in text
     assert "- +0.28" in text and "die temperature" in text
     assert "73.0 + j15.0" in text
-    flat = " ".join(text.split())
     assert "lowest at ss_hot, and the model reads +6.6 to +9.2 dB against it" in flat
     assert "Every fitted corner also meets the iip3 row's -12 dBm on transistors." in flat
     assert "At ff_cold the fit is unmet" in flat

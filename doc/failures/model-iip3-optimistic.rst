@@ -4,8 +4,8 @@ The model's IIP3 reads 7 to 9 dB above the transistors
 Seen
 ----
 Before the package, the model gave IIP3 of 11.3, 8.6 and 8.5 dBm at tt, ss_hot and ss_cold, while a two-tone
-transient on the whole amplifier with the extracted core gave 2.65, 1.13 and 2.06 dBm. With vdd, vss and lsret on their bonds,
-the transient's fit of the IM3 phasors gives 2.86, 0.03, 2.35, 0.63 and 4.01 dBm at tt, ss_hot, ss_cold, ff_hot and
+transient on the whole amplifier with the extracted core gave 2.65, 1.13 and 2.06 dBm. With vdd, vss and lsret on
+their bonds, the transient's fit of the IM3 phasors gives 2.86, 0.03, 2.35, 0.63 and 4.01 dBm at tt, ss_hot, ss_cold, ff_hot and
 ff_cold, against the model's 8.68, 2.96, 9.87, 4.51 and 11.42 dBm (``doc/runs/twotone.txt``, ``make twotone``,
 2026-12-24). Both clear the row of -12 dBm. The transistors put the lowest IIP3 at ss_hot, where the plan's estimate
 named ss_cold.
